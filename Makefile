@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?= decide
+CORNER ?= tt
+
+.PHONY: all build rtl test unit signoff sim pending clean
+
+all: build
+
+build: rtl
+
+rtl: build/rtl/trim_sar.vvp
+
+build/rtl/trim_sar.vvp: rtl/trim_sar.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+sim: build
+	signoff sim signoff/comparator.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build spec
