@@ -44,8 +44,8 @@ set num_threads=1
 save v(q) v(qb)
 let per = @vperiod[dc]
 let supply = @vsupply[dc]
-let cycles = 40
-let first = 24
+let cycles = 50
+let first = 30
 let tstop = (cycles + 0.5)*per + 20p
 let errors = 0
 let k = first
@@ -54,7 +54,7 @@ let qv = 0
 let qbv = 0
 tran 10p $&tstop
 
-* decisions of cycles 24 to 39, read at the next sampling edge
+* decisions of cycles 30 to 49, from 50 ns after the supply reaches its final value, read at the next sampling edge
 while k < cycles
   let tread = (k + 1.5)*per
   let qv = -1

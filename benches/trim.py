@@ -18,6 +18,8 @@ SEARCH_CYCLES = trimlib.BITS * trimlib.CYCLES_PER_BIT
 SEARCH_STOP = (START_EDGE + SEARCH_CYCLES + 2.5) * PERIOD
 TRIP_STOP = 2.2 * PERIOD
 LOGIC_DELAY = 300e-12
+NOISE_DELAY = 0.3e-9
+SAME_DRAW = 10e-6
 
 WIDE = 40e-3
 WIDE_STEPS = 11
@@ -49,16 +51,14 @@ def edge_time(index):
     return PERIOD / 2 + CLOCK_EDGE / 2 + index * PERIOD
 
 
-def bench_netlist(header, cells, top, vvp, vdd):
-    half = vdd / 2
-    start_on = edge_time(START_EDGE) - 0.7 * PERIOD
-    start_off = edge_time(START_EDGE) + 0.3 * PERIOD
+def bench_netlist(header, cells, top, vdd, vvp=None):
+    fixed_resistance = "1g" if vvp else "1k"
     lines = [
         f".include {header}",
         f".include {cells}",
         top,
         ".options sparse",
-        ".param noise_sigma=0 r_logic=1k r_fixed=1g en=0",
+        f".param noise_sigma=0 r_logic=1k r_fixed={fixed_resistance} en=0",
         ".param bit5=1 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0",
         "",
         "xdut " + " ".join(PORTS) + " comparator",
@@ -79,47 +79,60 @@ def bench_netlist(header, cells, top, vvp, vdd):
         "",
         "* reference noise",
         "* Each pin has its own generator, so the noise is not common mode and the votes can split.",
-        f"vcmp_src vcmp_drive 0 dc 0.5 ac 1 trrandom(2 {PERIOD:g} 0 {{noise_sigma}} 0)",
+        "* The values step 0.3 ns after each clock edge. With d_cosim in the circuit, ngspice stalls",
+        "* when these steps fall on the clock's own breakpoints.",
+        f"vcmp_src vcmp_drive 0 dc 0.5 ac 1 trrandom(2 {PERIOD:g} {NOISE_DELAY:g} {{noise_sigma}} 0)",
         "rcmp vcmp_drive vcm_p 250",
-        f"vcmn_src vcmn_drive 0 dc 0.5 trrandom(2 {PERIOD:g} 0 {{noise_sigma}} 0)",
+        f"vcmn_src vcmn_drive 0 dc 0.5 trrandom(2 {PERIOD:g} {NOISE_DELAY:g} {{noise_sigma}} 0)",
         "rcmn vcmn_drive vcm_n 250",
         "",
         "* output loads",
         "cq q 0 20f",
         "cqb qb 0 20f",
         "",
-        "* trim search logic",
-        f"vreset reset_drive 0 pwl(0 0 {0.8 * PERIOD:g} 0 {0.8 * PERIOD + 100e-12:g} {{vdd}})",
-        f"vstart start_drive 0 pwl(0 0 {start_on:g} 0 {start_on + 100e-12:g} {{vdd}} "
-        f"{start_off:g} {{vdd}} {start_off + 100e-12:g} 0)",
-        "alink_in [clk reset_drive start_drive q] [dclk drst dstart dq] link_in",
-        "alogic [dclk drst dstart dq] [den d5 d4 d3 d2 d1 d0 ddone] logic",
-        "alink_out [den d5 d4 d3 d2 d1 d0 ddone] [en_logic trim5_logic trim4_logic trim3_logic "
-        "trim2_logic trim1_logic trim0_logic done_mon] link_out",
-        f".model link_in adc_bridge in_low={half:g} in_high={half:g} rise_delay=20p fall_delay=20p",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY:g}',
-        f".model link_out dac_bridge out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p",
-        "",
-        "* trim pins, from the logic or from fixed levels",
-        "rlogic_en en_logic trim_en {r_logic}",
+        "* fixed trim levels",
         "rfixed_en en_fixed trim_en {r_fixed}",
         "vfixed_en en_fixed 0 dc {en*vdd}",
     ]
     for pin in TRIM_PINS:
         bit = pin[-1]
+        lines += [f"rfixed{bit} {pin}_fixed {pin} {{r_fixed}}", f"vfixed{bit} {pin}_fixed 0 dc {{bit{bit}*vdd}}"]
+    if vvp:
+        half = vdd / 2
+        start_on = edge_time(START_EDGE) - 0.7 * PERIOD
+        start_off = edge_time(START_EDGE) + 0.3 * PERIOD
         lines += [
-            f"rlogic{bit} {pin}_logic {pin} {{r_logic}}",
-            f"rfixed{bit} {pin}_fixed {pin} {{r_fixed}}",
-            f"vfixed{bit} {pin}_fixed 0 dc {{bit{bit}*vdd}}",
+            "",
+            "* trim search logic",
+            f"vreset reset_drive 0 pwl(0 0 {0.8 * PERIOD:g} 0 {0.8 * PERIOD + 100e-12:g} {{vdd}})",
+            f"vstart start_drive 0 pwl(0 0 {start_on:g} 0 {start_on + 100e-12:g} {{vdd}} "
+            f"{start_off:g} {{vdd}} {start_off + 100e-12:g} 0)",
+            "alink_in [clk reset_drive start_drive q] [dclk drst dstart dq] link_in",
+            "alogic [dclk drst dstart dq] [den d5 d4 d3 d2 d1 d0 ddone] logic",
+            "alink_out [den d5 d4 d3 d2 d1 d0 ddone] [en_logic trim5_logic trim4_logic trim3_logic "
+            "trim2_logic trim1_logic trim0_logic done_mon] link_out",
+            f".model link_in adc_bridge in_low={half:g} in_high={half:g} rise_delay=20p fall_delay=20p",
+            f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY:g}',
+            f".model link_out dac_bridge out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p",
+            "rlogic_en en_logic trim_en {r_logic}",
         ]
+        lines += [f"rlogic{pin[-1]} {pin}_logic {pin} {{r_logic}}" for pin in TRIM_PINS]
     return "\n".join(lines) + "\n"
+
+
+def draw_check(outp, outn):
+    return f"""op
+let draw_check = v({outp}) - v({outn})
+echo
+print draw_check
+"""
 
 
 def bisection(name, low, high, steps, vdd):
     return f"""let lo = {low:g}
 let hi = {high:g}
 let k = 0
-while k < {steps}
+while k lt {steps}
   let mid = (lo + hi) / 2
   let vp = 0.5 + mid / 2
   let vn = 0.5 - mid / 2
@@ -130,8 +143,9 @@ while k < {steps}
   tran 20p $&stop
   let level = v(q)[length(time) - 1]
   let reached = time[length(time) - 1]
+  echo
   echo "step {name} $&mid $&level $&reached $&stop"
-  if level > {vdd / 2:g}
+  if level gt {vdd / 2:g}
     let hi = mid
   else
     let lo = mid
@@ -143,7 +157,7 @@ end
 
 def narrow_bisection(name, vdd):
     return (bisection(name, -NARROW, NARROW, NARROW_STEPS, vdd)
-            + f"if (hi > {0.999 * NARROW:g}) | (lo < {-0.999 * NARROW:g})\n"
+            + f"if (hi gt {0.999 * NARROW:g}) or (lo lt {-0.999 * NARROW:g})\n"
             + bisection(name, -WIDE, WIDE, WIDE_STEPS, vdd)
             + "end\n")
 
@@ -151,8 +165,7 @@ def narrow_bisection(name, vdd):
 def noise_control(outp, outn):
     return f""".control
 set num_threads=1
-alterparam r_logic = 1g
-alterparam r_fixed = 1k
+{draw_check(outp, outn)}
 alterparam en = 1
 reset
 noise v({outp},{outn}) vcmp_src dec 20 1meg 100g
@@ -165,30 +178,28 @@ print onoise_total
 """
 
 
-def search_control(sigma, vdd):
-    bits = " ".join(f"b{pin[-1]}" for pin in TRIM_PINS)
-    vectors = "lo hi k mid vp vn run stop level reached " + bits
+def search_control(sigma, vdd, outp, outn):
+    vectors = "draw_check " + " ".join(f"b{pin[-1]}" for pin in TRIM_PINS)
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-
-    # declared before any analysis, so that they live in the constant plot
     lines += [f"let {vector} = 0" for vector in vectors.split()]
-
-    lines += ["", "* search", f"alterparam noise_sigma = {sigma:g}", "reset",
-              f"tran 20p {SEARCH_STOP:g}",
+    lines += [f"alterparam noise_sigma = {sigma:g}", "reset", f"tran 20p {SEARCH_STOP:g}",
               "wrdata search.txt v(q) v(done_mon) v(trim_en) " + " ".join(f"v({pin})" for pin in TRIM_PINS)]
-    lines += [f"let b{pin[-1]} = v({pin})[length(time) - 1] > {vdd / 2:g}" for pin in TRIM_PINS]
-    lines += ["echo \"code_bits " + " ".join(f"$&b{pin[-1]}" for pin in TRIM_PINS) + "\""]
+    lines += [f"let b{pin[-1]} = v({pin})[length(time) - 1] gt {vdd / 2:g}" for pin in TRIM_PINS]
+    lines += ["echo", "echo \"code_bits " + " ".join(f"$&b{pin[-1]}" for pin in TRIM_PINS) + "\""]
+    lines += ["", "alterparam noise_sigma = 0", "alterparam r_logic = 1g", "alterparam r_fixed = 1k", "reset",
+              draw_check(outp, outn), ".endc"]
+    return "\n".join(lines) + "\n"
 
-    # the logic cannot run again after a reset, so every trip point below uses the fixed levels
-    lines += ["", "* untrimmed", "alterparam noise_sigma = 0", "alterparam r_logic = 1g",
-              "alterparam r_fixed = 1k", "alterparam en = 0"]
-    lines += [f"alterparam bit{pin[-1]} = {1 if pin == 'trim5' else 0}" for pin in TRIM_PINS]
-    lines += ["reset", bisection("before", -WIDE, WIDE, WIDE_STEPS, vdd)]
 
+def trip_control(code, outp, outn, vdd):
+    # declared before any analysis, so that they live in the constant plot
+    vectors = "draw_check lo hi k mid vp vn run stop level reached"
+    lines = [".control", "set num_threads=1"]
+    lines += [f"let {vector} = 0" for vector in vectors.split()]
+    lines += [draw_check(outp, outn), "* untrimmed", bisection("before", -WIDE, WIDE, WIDE_STEPS, vdd)]
     lines += ["* trimmed"]
-    lines += [f"alterparam bit{pin[-1]} = $&b{pin[-1]}" for pin in TRIM_PINS]
+    lines += [f"alterparam bit{5 - index} = {(code >> (5 - index)) & 1}" for index in range(trimlib.BITS)]
     lines += ["reset", narrow_bisection("after", vdd)]
-
     for name, held_vdd, temp in HELD:
         lines += [f"* held at {held_vdd:g} V and {temp:g} C", f"alterparam vdd = {held_vdd:g}", "reset",
                   f"option temp = {temp:g}", narrow_bisection(f"held_{name}", held_vdd)]
@@ -196,15 +207,21 @@ def search_control(sigma, vdd):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(deck, name):
+def run_ngspice(name, text, minutes):
+    deck = Path(f"{name}.sp")
+    deck.write_text(text)
     log = Path(f"{name}.log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    failures = trimlib.log_failures(text)
+        try:
+            result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
+                                    timeout=60 * minutes)
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"{name} simulation took longer than {minutes} minutes")
+    output = log.read_text(errors="replace")
+    failures = trimlib.log_failures(output)
     if result.returncode != 0 or failures:
         raise RuntimeError(f"{name} simulation failed (exit {result.returncode}): " + "; ".join(failures[:5]))
-    return text
+    return output
 
 
 def search_result(path, vdd):
@@ -242,10 +259,10 @@ def search_result(path, vdd):
     return code, counts
 
 
-def trip(steps, name, vdd):
-    points = steps.get(name)
-    if not points:
-        raise RuntimeError(f"no bisection steps for {name}")
+def trip(steps, name, vdd, counts):
+    points = steps.get(name, [])
+    if len(points) not in counts:
+        raise RuntimeError(f"{len(points)} bisection steps for {name}, expected {' or '.join(map(str, counts))}")
     return trimlib.trip_point(points, vdd)
 
 
@@ -254,7 +271,7 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    work = Path(os.environ["SIGNOFF_DIR"])
+    work = Path(os.environ["SIGNOFF_DIR"]).resolve()
     os.chdir(work)
 
     top = trimlib.top_cell((root / "cells" / "comparator.spice").read_text())
@@ -264,37 +281,50 @@ def main():
     outp, outn = (trimlib.probe(node, "xdut", PORTS) for node in latch_inputs)
 
     Path("trim_link.sv").write_text(WRAPPER)
-    vvp = work.resolve() / "trim_link.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "trim_link", "-o", str(vvp), "trim_link.sv",
+    subprocess.run(["iverilog", "-g2012", "-s", "trim_link", "-o", "trim_link.vvp", "trim_link.sv",
                     str(root / "rtl" / "trim_sar.sv")], check=True)
 
-    netlist = bench_netlist(header, cells, top, vvp, vdd)
+    fixed = bench_netlist(header, cells, top, vdd)
+    linked = bench_netlist(header, cells, top, vdd, work / "trim_link.vvp")
 
     # reference noise
-    Path("noise.sp").write_text("* trim reference noise\n" + netlist + noise_control(outp, outn) + ".end\n")
-    figures = trimlib.parse_figures(run_ngspice("noise.sp", "noise"))
-    gain, onoise = trimlib.require(figures, ["gain_lf", "onoise_total"])
+    output = run_ngspice("noise", "* trim reference noise\n" + fixed + noise_control(outp, outn) + ".end\n", 5)
+    figures = trimlib.parse_figures(output)
+    gain, onoise, draw = trimlib.require(figures, ["gain_lf", "onoise_total", "draw_check"])
+    draws = [draw]
     noise = trimlib.input_noise(onoise, gain)
     if not 1e-5 < noise < 3e-3:
         raise RuntimeError(f"reference noise of {noise * 1e3:.3g} mV is outside 0.01 to 3 mV")
     sigma = noise / math.sqrt(2)
 
-    # search and trip points
-    saves = ".save v(q) v(done_mon) v(trim_en) " + " ".join(f"v({pin})" for pin in TRIM_PINS) + "\n"
-    Path("search.sp").write_text("* trim search and trip points\n" + netlist + saves + search_control(sigma, vdd) + ".end\n")
-    text = run_ngspice("search.sp", "search")
+    # search
+    saves = f".save v(q) v({outp}) v({outn})"
+    monitors = " v(done_mon) v(trim_en) " + " ".join(f"v({pin})" for pin in TRIM_PINS)
+    output = run_ngspice("search", "* trim search\n" + linked + saves + monitors + "\n"
+                         + search_control(sigma, vdd, outp, outn) + ".end\n", 10)
+    draws += trimlib.require(trimlib.parse_figures(output), ["draw_check"])
     code, counts = search_result("search.txt", vdd)
+    if trimlib.parse_code_bits(output) != code:
+        raise RuntimeError("ngspice read another code at the end of the search")
 
-    bits = [line.split()[1:] for line in text.splitlines() if line.startswith("code_bits")]
-    if len(bits) != 1 or trimlib.code_of(float(bit) > 0.5 for bit in bits[0]) != code:
-        raise RuntimeError("the code held for the trip points is not the code found")
+    # trip points
+    output = run_ngspice("trip", "* trim trip points\n" + fixed + saves + "\n"
+                         + trip_control(code, outp, outn, vdd) + ".end\n", 14)
+    draws += trimlib.require(trimlib.parse_figures(output), ["draw_check"])
 
-    steps = trimlib.parse_steps(text)
-    before = trip(steps, "before", vdd)
-    after = trip(steps, "after", vdd)
-    held = [trip(steps, f"held_{name}", held_vdd) for name, held_vdd, _ in HELD]
+    # Icarus runs only once in an ngspice process, and a string of later analyses that load it
+    # again ends in an error or a stall. The trip points therefore run in a process of their own,
+    # and the three processes must show the same mismatch draw.
+    if max(draws) - min(draws) > SAME_DRAW:
+        raise RuntimeError(f"the runs drew different mismatch: preamplifier outputs {draws}")
 
-    print(f"noise_mv = {noise * 1e3:.4f}")
+    steps = trimlib.parse_steps(output)
+    narrow = (NARROW_STEPS, NARROW_STEPS + WIDE_STEPS)
+    before = trip(steps, "before", vdd, (WIDE_STEPS,))
+    after = trip(steps, "after", vdd, narrow)
+    held = [trip(steps, f"held_{name}", held_vdd, narrow) for name, held_vdd, _ in HELD]
+
+    print(f"injected_noise_mv = {noise * 1e3:.4f}")
     print(f"offset_before_mv = {before * 1e3:.4f}")
     print(f"offset_after_mv = {abs(after) * 1e3:.4f}")
     print(f"offset_held_mv = {trimlib.worst_magnitude(held) * 1e3:.4f}")

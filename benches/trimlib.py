@@ -62,7 +62,7 @@ def top_cell(text, name="comparator"):
 def joined_cards(text):
     cards = []
     for line in text.splitlines():
-        stripped = line.strip()
+        stripped = line.split(";")[0].strip()
         if stripped.startswith("+") and cards:
             cards[-1] += " " + stripped[1:]
         elif stripped and not stripped.startswith("*"):
@@ -126,6 +126,19 @@ def parse_steps(text):
             raise ValueError(f"step {name} ended at {stop_reached:g} s, not {stop:g} s")
         steps.setdefault(name, []).append((mid, level))
     return steps
+
+
+def parse_code_bits(text):
+    found = [line.split()[1:] for line in text.splitlines() if line.startswith("code_bits")]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} code_bits lines, expected one")
+    levels = []
+    for word in found[0]:
+        value = float(word)
+        if value not in (0.0, 1.0):
+            raise ValueError(f"code bit {word} is neither 0 nor 1")
+        levels.append(value == 1.0)
+    return code_of(levels)
 
 
 def logic_level(value, vdd):

@@ -1,29 +1,19 @@
-* trim_dac: 6-bit binary-weighted PMOS current DAC with a half-unit source, steered
-* between the preamp outputs. It injects at the outputs: at ss_cold they sit about 0.55 V
-* below vdd, enough for a source and its switch (about 0.2 V together), and the DAC's
-* capacitance then adds to the output damping capacitance instead of loading the summing
-* nodes, which set the second pole.
-* Unit: one pfet_01v8 finger W=1 L=2 on vdac (bias: 12 such fingers carry 5 uA), so
-* I_u = 5 uA / 12 = 0.42 uA. Bit k is one device of 2^k unit fingers (mult=m=2^k: one
-* mismatch draw scaled by its area, and every finger the same as the diode's, so the
-* binary ratios are exact; nf fingers fall in different model bins and are avoided).
-* Code (offset binary, 32 untrimmed): bit k high steers its current to outn. Current into
-* outn raises outn, so the trip point (vinp - vinn at which the outputs cross) rises with
-* the code: trip = (2 code - 63) I_u / gm1, about 0.8 mV a step at tt.
-* Half unit (one finger W=1 L=4, about I_u/2): to outp while trim_en is high, else to
-* outn, so the search sees the trip point half a step lower.
-* Code inputs are buffered by two small inverters each (tk true, tkb complement); the
-* switches are pfet_01v8 L=0.15, wide enough to drop under 50 mV.
 .subckt trim_dac trim5 trim4 trim3 trim2 trim1 trim0 trim_en outp outn vdac vdd vss
-* bit 0: 1 unit finger(s)
+
+* Bit k is one device of 2^k unit fingers, the finger of the vdac diode, so the ratios hold and the
+* kit scales its mismatch by area. Fingers drawn with nf fall in other model bins and are avoided.
+* A high bit steers its current to outn, which raises the trip point.
+
+* bit 0
 XNI0a t0b trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI0a t0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI0b t0 t0b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI0b t0 t0b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMU0 c0 vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU0 c0 vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit, 0.42 uA
 XSN0 outn t0b c0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP0 outp t0 c0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 1: 2 unit finger(s)
+
+* bit 1
 XNI1a t1b trim1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI1a t1b trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI1b t1 t1b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -31,7 +21,8 @@ XPI1b t1 t1b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2
 XMU1 c1 vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 XSN1 outn t1b c1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP1 outp t1 c1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 2: 4 unit finger(s)
+
+* bit 2
 XNI2a t2b trim2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI2a t2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI2b t2 t2b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -39,7 +30,8 @@ XPI2b t2 t2b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2
 XMU2 c2 vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
 XSN2 outn t2b c2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSP2 outp t2 c2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* bit 3: 8 unit finger(s)
+
+* bit 3
 XNI3a t3b trim3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI3a t3b trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI3b t3 t3b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -47,7 +39,8 @@ XPI3b t3 t3b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2
 XMU3 c3 vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
 XSN3 outn t3b c3 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP3 outp t3 c3 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit 4: 16 unit finger(s)
+
+* bit 4
 XNI4a t4b trim4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI4a t4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI4b t4 t4b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -55,20 +48,33 @@ XPI4b t4 t4b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2
 XMU4 c4 vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
 XSN4 outn t4b c4 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSP4 outp t4 c4 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bit 5: 32 unit finger(s)
+
+* bit 5
 XNI5a t5b trim5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI5a t5b trim5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI5b t5 t5b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI5b t5 t5b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMU5 c5 vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
-XSN5 outn t5b c5 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN5 outn t5b c5 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; switches scale with the bit, under 50 mV drop
 XSP5 outp t5 c5 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* half unit, steered by trim_en: to outp while trim_en is high
+
+* half unit
+* It goes to outp while trim_en is high, so the search sees the trip point half a step lower and rounds.
 XNIea enb trim_en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPIea enb trim_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNIeb en enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPIeb en enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMUH ch vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUH ch vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the unit length, about I_u / 2
 XSPH outp enb ch vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSNH outn en ch vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads
+cc0 c0 vss 1f ; source to switch pair
+cc1 c1 vss 1f
+cc2 c2 vss 1f
+cc3 c3 vss 2f
+cc4 c4 vss 2f
+cc5 c5 vss 3f
+cch ch vss 1f
+
 .ends trim_dac
