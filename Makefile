@@ -9,11 +9,15 @@ all: build
 
 build: rtl
 
-rtl: build/rtl/trim_sar.vvp
+rtl: build/rtl/trim_sar.vvp build/rtl/trim_sar.json
 
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+build/rtl/trim_sar.json: rtl/trim_sar.sv
+	mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -p "read_slang $<; synth -top trim_sar; check -assert; write_json $@"
 
 unit:
 	$(PYTHON) -m pytest -q tests
