@@ -37,18 +37,18 @@ let hi = 0.064
 * trip point, two cycles a step, 0.016 mV resolution
 alterparam seq = 0
 let k = 0
-while k < 13
+while k lt 13
   let mid = (lo + hi)/2
   alterparam trip = $&mid
   reset
   tran 10p $&tstop
   let qv = -1
   meas tran qv find v(q) at=$&tread
-  if qv < 0
+  if qv lt -0.5
     echo "decide: no decision read in the trip search"
     quit 1
   end
-  if qv > supply/2
+  if qv gt supply/2
     let hi = mid
   else
     let lo = mid
@@ -56,7 +56,7 @@ while k < 13
   let k = k + 1
 end
 let tripv = (lo + hi)/2
-if abs(tripv) > 0.0635
+if abs(tripv) gt 0.0635
   echo "decide: trip point outside the search bracket"
   quit 1
 end

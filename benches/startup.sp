@@ -55,13 +55,13 @@ let qbv = 0
 tran 10p $&tstop
 
 * decisions of cycles 30 to 49, from 50 ns after the supply reaches its final value, read at the next sampling edge
-while k < cycles
+while k lt cycles
   let tread = (k + 1.5)*per
   let qv = -1
   let qbv = -1
   meas tran qv find v(q) at=$&tread
   meas tran qbv find v(qb) at=$&tread
-  if (qv lt 0) | (qbv lt 0)
+  if (qv lt -0.5) | (qbv lt -0.5)
     echo "startup: no decision read"
     quit 1
   end

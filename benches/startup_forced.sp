@@ -69,13 +69,13 @@ let reference_ns = tref*1e9
 print reference_ns
 
 * decisions of clock cycles 4 to 19, read at the next sampling edge
-while k < cycles
+while k lt cycles
   let tread = tclock + (k + 1.5)*per
   let qv = -1
   let qbv = -1
   meas tran qv find v(q) at=$&tread
   meas tran qbv find v(qb) at=$&tread
-  if (qv lt 0) | (qbv lt 0)
+  if (qv lt -0.5) | (qbv lt -0.5)
     echo "startup_forced: no decision read"
     quit 1
   end

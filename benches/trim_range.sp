@@ -21,7 +21,7 @@ let k = 0
 let j = 0
 
 * bisection at each code, two cycles a step, 0.016 mV resolution
-while j < 3
+while j lt 3
   if j = 0
     let code = 32
     let lo = -0.064
@@ -41,18 +41,18 @@ while j < 3
   let floor_lo = lo
   let floor_hi = hi
   let k = 0
-  while k < 13
+  while k lt 13
     let mid = (lo + hi)/2
     alterparam trip = $&mid
     reset
     tran 10p $&tstop
     let qv = -1
     meas tran qv find v(q) at=$&tread
-    if qv < 0
+    if qv lt -0.5
       echo "trim_range: no decision read"
       quit 1
     end
-    if qv > supply/2
+    if qv gt supply/2
       let hi = mid
     else
       let lo = mid

@@ -1,7 +1,7 @@
 .subckt preamp inp inn outp outn vtail vload vsink vcg vdd vss
 
 * tail
-XMT src vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=40 m=40 ; 40 copies of the bias diode, about 115 uA at tt
+XMT src vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=40 m=40 ; 40 copies of the bias diode, about 100 uA at tt
 
 * input pair
 * M1 with gate inn drains into xp, so outp - outn follows inp - inn.
@@ -17,7 +17,7 @@ XMLp outp vload vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=
 XMLn outn vload vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8 ; 8 copies of the bias diode, 40 uA
 
 * summing node sinks
-* The sink stays 5 uA below the load, so Mf keeps current with M1 off and no DAC current on its side.
+* the sink stays 5 uA below the load, so Mf keeps current with M1 off and no DAC current on its side.
 XMSp xp vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=14 m=14 ; 14 bias fingers, 35 uA
 XMSn xn vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=14 m=14 ; 14 bias fingers, 35 uA
 
@@ -33,7 +33,7 @@ XMfn xn gfn sfn vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 p
 XRSp sfp vss vss sky130_fd_pr__res_high_po W=1.41 L=8 ; about 2 k, half the gain at tt
 XRSn sfn vss vss sky130_fd_pr__res_high_po W=1.41 L=8 ; about 2 k, half the gain at tt
 
-* The outputs carry no damping capacitor. The loop keeps about 90 deg of margin with the DAC and latch
+* the outputs carry no damping capacitor. the loop keeps about 90 deg of margin with the DAC and latch
 * as its only load, and 8 fF of MIM per side cost 40 % of the bandwidth.
 
 * wire loads

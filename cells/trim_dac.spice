@@ -1,15 +1,15 @@
 .subckt trim_dac trim5 trim4 trim3 trim2 trim1 trim0 trim_en outp outn vdac vdd vss
 
-* Bit k is one device of 2^k unit fingers, the finger of the vdac diode, so the ratios hold and the
-* kit scales its mismatch by area. Fingers drawn with nf fall in other model bins and are avoided.
-* A high bit steers its current to outn, which raises the trip point.
+* a unit is one finger of the vdac diode and bit k is one device of 2^k fingers, so the ratios hold
+* and the kit scales the mismatch of each bit by its area. fingers drawn with nf fall in other model
+* bins and are avoided. a high bit steers its current to outn, which raises the trip point.
 
 * bit 0
 XNI0a t0b trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI0a t0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI0b t0 t0b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI0b t0 t0b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMU0 c0 vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit, 0.42 uA
+XMU0 c0 vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
 XSN0 outn t0b c0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP0 outp t0 c0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -59,14 +59,23 @@ XSN5 outn t5b c5 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=
 XSP5 outp t5 c5 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * half unit
-* It goes to outp while trim_en is high, so the search sees the trip point half a step lower and rounds.
+* it goes to outp while trim_en is high, so the search sees the trip point half a step lower and rounds.
 XNIea enb trim_en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPIea enb trim_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNIeb en enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPIeb en enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMUH ch vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the unit length, about I_u / 2
+XMUHa chm vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two unit fingers in series, close to I_u / 2
+XMUHb ch vdac chm vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSPH outp enb ch vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSNH outn en ch vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* half unit dummy
+* an idle copy of the half unit always sits on the other output, so both outputs carry the same dac
+* capacitance in either mode. without it the latch kickback on the imbalance added about a third to
+* the half step in a run at tt.
+XMUD cd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off
+XSPD outp en cd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSND outn enb cd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
 cc0 c0 vss 1f ; source to switch pair
@@ -76,5 +85,7 @@ cc3 c3 vss 2f
 cc4 c4 vss 2f
 cc5 c5 vss 3f
 cch ch vss 1f
+cchm chm vss 0.5f
+ccd cd vss 1f
 
 .ends trim_dac
