@@ -35,35 +35,35 @@ The decision is valid once the supply has been at its final value for 50 ns.
 
 ## Results
 
-Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the offset rows, over 12 fixed-seed mismatch samples at tt. Every figure is from the schematic (no layout is drawn yet), copied from `spec/table.md` of `make test` run on commit 4ee5624 in a clean clone. The noise figure is an estimate from three .noise runs, because ngspice has no periodic noise analysis.
+Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the offset rows, over 12 fixed-seed mismatch samples at tt. Every figure is from the schematic (no layout is drawn yet), copied from `spec/table.md` of `bash .ci/run` on commit e5a82af in a clean clone, whose last signoff line was SIGNOFF OPEN. The noise figure is an estimate from three .noise runs, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | decisions_typical | 0 errors | 0 | tt | met |
 | decisions | 0 errors | 0 | all corners | met |
-| output_settled | at least 0 ps | 3430 ps | ss_cold | met |
-| power | at most 1.5 mW | 0.635 mW | tt | met |
+| output_settled | at least 0 ps | 2845 ps | ss_cold | met |
+| power | at most 1.5 mW | 0.628 mW | tt | met |
 | decisions_250 (stretch) | 0 errors | 0 | tt | met |
-| trim_range_up | at least 20 mV | 25.4 mV | ff_cold | met |
-| trim_range_down | at least 20 mV | 25.9 mV | ff_cold | met |
-| offset_trimmed | at most 1 mV | 0.80 mV | tt, sample 2 | met |
-| offset_trimmed_held | at most 3 mV | 2.99 mV | tt, sample 2 | met |
-| offset_untrimmed_sigma (stretch) | at most 5 mV | 5.44 mV | tt, 12 samples | missed |
-| preamp_gain | at least 9 dB | 9.96 dB | ss_cold | met |
-| preamp_bandwidth | at least 400 MHz | 504 MHz | ss_hot | met |
+| trim_range_up | at least 20 mV | 22.0 mV | ff_hot | met |
+| trim_range_down | at least 20 mV | 22.9 mV | ff_hot | met |
+| offset_trimmed | at most 1 mV | 0.84 mV | tt, sample 1 | met |
+| offset_trimmed_held | at most 3 mV | 1.46 mV | tt, sample 8 | met |
+| offset_untrimmed_sigma (stretch) | at most 5 mV | 4.33 mV | tt, 12 samples | met |
+| preamp_gain | at least 9 dB | 9.22 dB | ss_cold | met |
+| preamp_bandwidth | at least 400 MHz | 498 MHz | ss_hot | met |
 | preamp_peaking | at most 1 dB | 0 dB | all corners | met |
-| preamp_phase_margin | at least 45 deg | 88.9 deg | ss_cold | met |
-| noise (estimate) | at most 0.6 mV rms | 0.513 mV | ss_cold and ss_hot at 125 C | met |
+| preamp_phase_margin | at least 45 deg | 89.3 deg | ss_cold | met |
+| noise (estimate) | at most 0.6 mV rms | 0.544 mV | ss_cold and ss_hot at 125 C | met |
 | startup | 0 errors | 0 | all corners | met |
 | model_delay | at most 15 % | | | not built |
 | logic_bench, logic_reset | 0 | | | not built |
 | logic_route, logic_setup_slack, logic_hold_slack | 0, at least 0 ns | | | not built |
 | decisions_code0 (own) | 0 errors | 0 | all corners | met |
-| decisions_code63 (own) | 0 errors | 2 | ff_hot | missed |
+| decisions_code63 (own) | 0 errors | 0 | all corners | met |
 | startup_forced (own) | 0 errors | 0 | all corners | met |
-| startup_forced_time (own) | at most 100 ns | 20.7 ns | ss_cold | met |
+| startup_forced_time (own) | at most 100 ns | 34.4 ns | ss_cold | met |
 
-At tt the preamplifier gain is 11.1 dB, its bandwidth 868 MHz and its phase margin 95.8 degrees, the trim range is +34.0 mV and -34.1 mV with a step of 1.08 mV, and the noise estimate is 0.24 mV sampled, 0.41 mV preamplifier and 0.17 mV latch (0.50 mV in all) at 125 C. The trim search left 0.06 to 0.80 mV after trim over the 12 samples, with codes 26 to 42. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+At tt the preamplifier gain is 10.3 dB, its bandwidth 890 MHz and its phase margin 95.2 degrees. The trim range is +29.6 mV and -30.3 mV with a step of 0.95 mV, and the trip point at code 32 is +0.59 mV. The noise estimate at tt and 125 C is 0.24 mV sampled, 0.41 mV preamplifier and 0.20 mV latch, 0.52 mV in all. The trim search left 0.02 to 0.84 mV after trim over the 12 samples, with codes 26 to 39 and one or two split votes in every search. The smallest preamplifier output in the right direction at the latch instant on the ±2 mV decisions is 5.4 mV at tt, but at ss_hot and codes 0 and 63 it is -0.4 mV, so those decisions are made during the latch's integration with little margin. Both planted faults (Mf's gate on the wrong output, and the MSB source drawn at 16 units) were caught. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -83,7 +83,7 @@ Run the tests (the unit tests of the measurement code, then `signoff run` on eve
 
 ## Run time
 
-A cycle of the whole chain costs about 0.57 s of one core at tt (trim_range: 94 cycles in 54 s). The trim testbench takes about 226 cycles and 87 s a mismatch sample. The whole of `.ci/run` took 4 min 32 s on 8 cores (34 core minutes), while another simulation shared the machine.
+A cycle of the whole chain costs about 0.57 s of one core at tt (trim_range: 94 cycles in 54 s, measured on the first cut). The trim testbench took about 226 cycles and 87 s a mismatch sample on an earlier cut of the chain. The whole of `.ci/run` on commit e5a82af took 6 min 45 s on 8 cores (42 core minutes), of which the specification rows took 289 s and the two planted faults 113 s.
 
 ## Documents
 
