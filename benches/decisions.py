@@ -5,6 +5,8 @@ import os
 import re
 import sys
 
+import trimlib
+
 SEQUENCE_MV = (-400.0, 2.0, 400.0, -2.0, -400.0, 2.0, 400.0, -2.0)
 COLUMNS = ("q", "qb", "clk", "hp", "hn", "outp", "outn", "latch_clk")
 SETTLE_FRACTION = 0.1
@@ -49,18 +51,10 @@ def read_figure(log_text, name):
 
 def value_at(time, wave, at):
     """Linear interpolation of a waveform at one instant."""
-    if not time[0] <= at <= time[-1]:
-        raise MeasureError(f"{at:g} s lies outside the waveform")
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= at:
-            low = middle
-        else:
-            high = middle
-    span = time[high] - time[low]
-    share = (at - time[low]) / span
-    return wave[low] + share * (wave[high] - wave[low])
+    try:
+        return trimlib.sample(time, wave, at)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
 
 
 def rising_crossing(time, wave, level, start, stop):
