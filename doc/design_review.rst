@@ -82,7 +82,7 @@ The architecture was reviewed before design work by reviewers who had only the s
    * - R12
      - medium
      - CI time. 4,900 cycles of the chain at 1 to 2 s each do not fit 30 minutes on 8 cores.
-     - Trip points by bisection in the ngspice control language, two cycles a step, bracketed to ±64 mV. A chain cycle costs about 0.6 s at tt, and the whole CI run took 6 min 45 s on 8 cores.
+     - Trip points by bisection in the ngspice control language, two cycles a step, bracketed to ±64 mV. A chain cycle costs about 0.6 s at tt, and the whole CI run took 6 min 17 s on 8 cores.
      - The CI log, the README.
      - See the README for the measured cost.
    * - S1

@@ -35,7 +35,7 @@ The decision is valid once the supply has been at its final value for 50 ns.
 
 ## Results
 
-Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the offset rows, over 12 fixed-seed mismatch samples at tt. Every figure is from the schematic (no layout is drawn yet), copied from `spec/table.md` of `bash .ci/run` on commit e5a82af in a clean clone, whose last signoff line was SIGNOFF OPEN. The noise figure is an estimate from three .noise runs, because ngspice has no periodic noise analysis.
+Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the offset rows, over 12 fixed-seed mismatch samples at tt. Every figure is from the schematic (no layout is drawn yet), copied from `spec/table.md` of `bash .ci/run` on commit 1e8d2a1 in a clean clone with an empty HOME, whose last signoff line was SIGNOFF OPEN. The noise figure is an estimate from three .noise runs, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ Run the tests (the unit tests of the measurement code, then `signoff run` on eve
 
 ## Run time
 
-A cycle of the whole chain costs about 0.57 s of one core at tt (trim_range: 94 cycles in 54 s, measured on the first cut). The trim testbench took about 226 cycles and 87 s a mismatch sample on an earlier cut of the chain. The whole of `.ci/run` on commit e5a82af took 6 min 45 s on 8 cores (42 core minutes), of which the specification rows took 289 s and the two planted faults 113 s.
+A cycle of the whole chain costs about 0.57 s of one core at tt (trim_range: 94 cycles in 54 s, measured on the first cut). The trim testbench took about 226 cycles and 87 s a mismatch sample on an earlier cut of the chain. The whole of `.ci/run` on commit 1e8d2a1 took 6 min 17 s on 8 cores (39 core minutes), of which the specification rows took 270 s and the two planted faults 103 s.
 
 ## Documents
 
