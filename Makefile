@@ -2,12 +2,23 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= decide
 CORNER ?= tt
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build rtl test unit signoff sim pending clean
+.PHONY: all build rtl layout test unit signoff sim pending clean
 
 all: build
 
-build: rtl
+build: rtl layout
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# each script draws its cell in the working folder and writes CELL.gds there
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null
+	test -s $@
 
 rtl: build/rtl/trim_sar.vvp build/rtl/trim_sar.json
 

@@ -11,10 +11,10 @@ vsn sn_src 0 dc {vcm}
 rsp sp_src s_inp 250
 rsn sn_src s_inn 250
 ib1 vdd s_ibias 10u
-xbias1 s_ibias s_vtail s_vload s_vdac s_vsink s_vcg vdd 0 bias
+xbias1 s_ibias s_vtail s_vload s_vdac s_vcg vdd 0 bias
 vsc s_vcm 0 {vcm}
 xth1 s_inp s_inn s_vcm s_vcm vdd 0 0 s_hp s_hn vdd 0 track_hold
-xpre1 s_hp s_hn s_outp s_outn s_vtail s_vload s_vsink s_vcg vdd 0 preamp
+xpre1 s_hp s_hn s_outp s_outn s_outp s_outn s_vtail s_vload s_ibias s_vcg vdd 0 preamp
 xdac1 vdd 0 0 0 0 0 0 s_outp s_outn s_vdac vdd 0 trim_dac
 xlatch1 s_outp s_outn 0 s_sb s_rb vdd 0 latch
 
@@ -22,8 +22,8 @@ xlatch1 s_outp s_outn 0 s_sb s_rb vdd 0 latch
 vpp pp_src 0 dc {vcm} ac 0.5
 vpn pn_src 0 dc {vcm} ac 0.5 180
 ib2 vdd p_ibias 10u
-xbias2 p_ibias p_vtail p_vload p_vdac p_vsink p_vcg vdd 0 bias
-xpre2 pp_src pn_src p_outp p_outn p_vtail p_vload p_vsink p_vcg vdd 0 preamp
+xbias2 p_ibias p_vtail p_vload p_vdac p_vcg vdd 0 bias
+xpre2 pp_src pn_src p_outp p_outn p_outp p_outn p_vtail p_vload p_ibias p_vcg vdd 0 preamp
 xdac2 vdd 0 0 0 0 0 0 p_outp p_outn p_vdac vdd 0 trim_dac
 xlatch2 p_outp p_outn 0 p_sb p_rb vdd 0 latch
 

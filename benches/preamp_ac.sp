@@ -8,34 +8,34 @@ vhi hi 0 {vdd}
 
 * code 0
 iib0 vdd ib0 10u
-xb0 ib0 vtail0 vload0 vdac0 vsink0 vcg0 vdd 0 bias
+xb0 ib0 vtail0 vload0 vdac0 vcg0 vdd 0 bias
 vip0 sp0 vcm dc 0 ac 0.5
 vin0 sn0 vcm dc 0 ac 0.5 180
 rsp0 sp0 ip0 250
 rsn0 sn0 in0 250
-xp0 ip0 in0 op0 on0 vtail0 vload0 vsink0 vcg0 vdd 0 preamp
+xp0 ip0 in0 op0 on0 op0 on0 vtail0 vload0 ib0 vcg0 vdd 0 preamp
 xd0 0 0 0 0 0 0 0 op0 on0 vdac0 vdd 0 trim_dac
 xl0 op0 on0 0 sb0 rb0 vdd 0 latch
 
 * code 32
 iib1 vdd ib1 10u
-xb1 ib1 vtail1 vload1 vdac1 vsink1 vcg1 vdd 0 bias
+xb1 ib1 vtail1 vload1 vdac1 vcg1 vdd 0 bias
 vip1 sp1 vcm dc 0 ac 0.5
 vin1 sn1 vcm dc 0 ac 0.5 180
 rsp1 sp1 ip1 250
 rsn1 sn1 in1 250
-xp1 ip1 in1 op1 on1 vtail1 vload1 vsink1 vcg1 vdd 0 preamp
+xp1 ip1 in1 op1 on1 op1 on1 vtail1 vload1 ib1 vcg1 vdd 0 preamp
 xd1 hi 0 0 0 0 0 0 op1 on1 vdac1 vdd 0 trim_dac
 xl1 op1 on1 0 sb1 rb1 vdd 0 latch
 
 * code 63
 iib2 vdd ib2 10u
-xb2 ib2 vtail2 vload2 vdac2 vsink2 vcg2 vdd 0 bias
+xb2 ib2 vtail2 vload2 vdac2 vcg2 vdd 0 bias
 vip2 sp2 vcm dc 0 ac 0.5
 vin2 sn2 vcm dc 0 ac 0.5 180
 rsp2 sp2 ip2 250
 rsn2 sn2 in2 250
-xp2 ip2 in2 op2 on2 vtail2 vload2 vsink2 vcg2 vdd 0 preamp
+xp2 ip2 in2 op2 on2 op2 on2 vtail2 vload2 ib2 vcg2 vdd 0 preamp
 xd2 hi hi hi hi hi hi 0 op2 on2 vdac2 vdd 0 trim_dac
 xl2 op2 on2 0 sb2 rb2 vdd 0 latch
 .control

@@ -6,24 +6,22 @@ vdd vdd 0 {vdd}
 vcm vcm 0 0.5
 vhi hi 0 {vdd}
 iib vdd ib 10u
-xb ib vtail vload vdac vsink vcg vdd 0 bias
+xb ib vtail vload vdac vcg vdd 0 bias
 rsp vcm ip 250
 rsn vcm in 250
-xp ip in op on vtail vload vsink vcg vdd 0 preamp
+xp ip in op on fbp fbn vtail vload ib vcg vdd 0 preamp
+
+* differential voltage injection between each output and its Mf gate
+vfbp op fbp dc 0 ac 1
+vfbn on fbn dc 0 ac 1 180
 xd hi 0 0 0 0 0 0 op on vdac vdd 0 trim_dac
 xl op on 0 sb rb vdd 0 latch
 .control
 set num_threads=1
 op
-
-* differential voltage injection in series with the Mf gates
-alter @v.xp.vfbp[acmag] = 1
-alter @v.xp.vfbn[acmag] = 1
-alter @v.xp.vfbn[acphase] = 180
 ac dec 50 1e6 1e11
 
-* The far side of each source is its gate side plus the injection, whichever output it is wired to.
-let t = -((v(xp.gfp) + 1) - (v(xp.gfn) - 1)) / (v(xp.gfp) - v(xp.gfn))
+let t = -(v(op) - v(on)) / (v(fbp) - v(fbn))
 let tdb = db(t)
 let ph = cph(t)*180/pi
 let n = length(tdb)

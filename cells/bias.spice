@@ -1,19 +1,17 @@
-.subckt bias ibias vtail vload vdac vsink vcg vdd vss
+.subckt bias ibias vtail vload vdac vcg vdd vss
 
 * ibias diode
-* vsk joins the ibias and vsink pins, which every instance of the block wires apart.
-vsk ibias vsink 0
-XMNB vsink vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4 ; 2.5 uA a finger, the finger of the ibias mirrors
+XMNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4 ; 2.5 uA a finger, the finger of the ibias mirrors
 
 * load diode
-XMNL vload vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 ; 5 uA
+XMNL vload ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 ; 5 uA
 XMPL vload vload vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the preamp load finger
 
 * dac unit diode
 * XMPX returns one tail finger of reference current, so the diode gets 15 uA from ibias less about
 * 2.5 uA that rises with temperature. I_u then falls by as much as the trim loses on its way from the
 * outputs through M2, where the summing node conductance takes a share that grows when hot.
-XMND vdac vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6 ; 15 uA
+XMND vdac ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6 ; 15 uA
 XMPX vdac vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one tail finger
 XMPD vdac vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=36 m=36 ; 36 dac units, I_u about 0.35 uA at tt
 

@@ -9,9 +9,9 @@
 .subckt comparator vinp vinn vcm_p vcm_n clk ibias trim5 trim4 trim3 trim2 trim1 trim0 trim_en q qb vdd vss
 
 xclock clk track track_b latch_clk vdd vss clock_gen
-xbias ibias vtail vload vdac vsink vcg vdd vss bias
+xbias ibias vtail vload vdac vcg vdd vss bias
 xth vinp vinn vcm_p vcm_n track track_b trim_en hp hn vdd vss track_hold
-xpre hp hn outp outn vtail vload vsink vcg vdd vss preamp
+xpre hp hn outp outn outp outn vtail vload ibias vcg vdd vss preamp
 xdac trim5 trim4 trim3 trim2 trim1 trim0 trim_en outp outn vdac vdd vss trim_dac
 xlatch outp outn latch_clk sb rb vdd vss latch
 xsr sb rb q qb vdd vss sr_latch
@@ -29,7 +29,7 @@ c9 rb vss 1f
 c10 vtail vss 2f
 c11 vload vss 2f
 c14 vdac vss 2f
-c12 vsink vss 2f
+c12 ibias vss 2f
 c13 vcg vss 2f
 
 .ends comparator

@@ -1,4 +1,4 @@
-.subckt preamp inp inn outp outn vtail vload vsink vcg vdd vss
+.subckt preamp inp inn outp outn fbp fbn vtail vload vsink vcg vdd vss
 
 * tail
 XMT src vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=40 m=40 ; 40 copies of the bias diode, about 100 uA at tt
@@ -22,11 +22,9 @@ XMSp xp vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.
 XMSn xn vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=14 m=14 ; 14 bias fingers, 35 uA
 
 * shunt feedback
-* vfbp and vfbn are wires that preamp_loop uses as its injection points.
-vfbp outp gfp 0
-vfbn outn gfn 0
-XMfp xp gfp sfp vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; L for matching, W for headroom at ff_hot
-XMfn xn gfn sfn vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; L for matching, W for headroom at ff_hot
+* the Mf gates are ports, joined to the outputs in the top cell, so that preamp_loop can break the loop there
+XMfp xp fbp sfp vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; L for matching, W for headroom at ff_hot
+XMfn xn fbn sfn vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; L for matching, W for headroom at ff_hot
 
 * Mf degeneration
 * RS is the same poly as RB in bias, so the part gm1 x RS of the gain holds over process and temperature.
