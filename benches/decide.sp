@@ -30,6 +30,7 @@ let tripv = 0
 let ivdd = 0
 let power_mw = 0
 let trip_mv = 0
+let static_mv = 0
 let decide_period_ns = per*1e9
 let lo = -0.064
 let hi = 0.064
@@ -62,6 +63,17 @@ if abs(tripv) gt 0.0635
 end
 let trip_mv = 1000*tripv
 print trip_mv
+
+* preamp output at the latch instant with the input held at the trip point
+alterparam trip = $&tripv
+reset
+tran 10p $&tstop
+let half = supply/2
+meas tran tlatch when v(xdut.latch_clk)=$&half rise=2
+meas tran static_v find v(xdut.outp) at=$&tlatch
+meas tran static_n find v(xdut.outn) at=$&tlatch
+let static_mv = 1000*(static_v - static_n)
+print static_mv
 
 * sequence about the trip point
 alterparam trip = $&tripv

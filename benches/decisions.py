@@ -78,8 +78,12 @@ def settle_time(time, wave, rail, vdd, start, stop):
     return last
 
 
-def check_sequence(time, waves, period, vdd, trip_mv, sequence=SEQUENCE_MV):
-    """Errors, settle margin, hold error and preamplifier residue of the decision sequence."""
+def check_sequence(time, waves, period, vdd, trip_mv, static_mv=0.0, sequence=SEQUENCE_MV):
+    """Errors, settle margin, hold error and preamplifier residue of the decision sequence.
+
+    The residue is the preamplifier output at the latch instant less its output with the input
+    held at the trip point, signed so that a positive residue points toward the right decision.
+    """
     errors = 0
     margins = []
     hold_errors = []
@@ -103,7 +107,7 @@ def check_sequence(time, waves, period, vdd, trip_mv, sequence=SEQUENCE_MV):
             held = value_at(time, waves["hp"], decide) - value_at(time, waves["hn"], decide)
             hold_errors.append(abs(1000 * held - (trip_mv + overdrive)))
             out = value_at(time, waves["outp"], decide) - value_at(time, waves["outn"], decide)
-            residues.append(math.copysign(1, overdrive) * 1000 * out)
+            residues.append(math.copysign(1, overdrive) * (1000 * out - static_mv))
     return {
         "errors": errors,
         "settle_margin_ps": min(margins) * 1e12 if margins else None,
@@ -119,8 +123,9 @@ def main():
         log_text = handle.read()
     period = read_figure(log_text, "decide_period_ns") * 1e-9
     trip_mv = read_figure(log_text, "trip_mv")
+    static_mv = read_figure(log_text, "static_mv")
     time, waves = read_wrdata(os.path.join(folder, "decide.dat"))
-    figures = check_sequence(time, waves, period, vdd, trip_mv)
+    figures = check_sequence(time, waves, period, vdd, trip_mv, static_mv)
     for name, value in figures.items():
         if value is not None:
             print(f"{name} = {value:.6g}")

@@ -5,7 +5,7 @@ XMNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd
 
 * load diode
 XMNL vload ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 ; 5 uA
-XMPL vload vload vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the preamp load finger
+XMPL vload vload vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the preamp load finger
 
 * dac unit diode
 * XMPX returns one tail finger of reference current, so the diode gets 15 uA from ibias less about
@@ -13,12 +13,12 @@ XMPL vload vload vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd
 * outputs through M2, where the summing node conductance takes a share that grows when hot.
 XMND vdac ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6 ; 15 uA
 XMPX vdac vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one tail finger
-XMPD vdac vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=36 m=36 ; 36 dac units, I_u about 0.35 uA at tt
+XMPD vdac vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=27 m=27 ; 27 dac units, I_u about 0.4 uA at tt
 
 * common gate bias
 * the summing nodes sit one XMD gate-source drop above vss, which falls when hot and keeps M1 out of
 * triode at the hot corners. A resistor here rises instead.
-XMPC vcg vload vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
+XMPC vcg vload vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA
 XM2R vcg vcg vxr vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; near the M2 current density
 XMD vxr vxr vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion, summing nodes near 0.58 V at tt
 
@@ -26,18 +26,18 @@ XMD vxr vxr vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.
 * MA, MB and the cascodes are M1 fingers, and MA runs at the M1 current density, so gm1 follows 1/RB.
 * MCD copies the branch current out of na, so MA carries 2 I. MCB is four times MCD, which holds the
 * drain of MB one reference drop below na and gives MB the drain-source voltage of MA.
-XMA na na vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; two fingers at 2 I
-XMB nbx na nr nr sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 ; four fingers at I, own well
-XRB vdd nr vss sky130_fd_pr__res_high_po W=0.69 L=70 ; gm1 near 0.8 mS at tt
-XMCB nb vc nbx vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMCD vc vc na vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNC vc nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNA na nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNBB nb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA na na vdd vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=20 ad=29 as=29 pd=205.8 ps=205.8 ; an M1 replica at 2 I
+XMB nbx na nr nr sky130_fd_pr__pfet_01v8_lvt W=400 L=0.35 nf=40 ad=58 as=58 pd=411.6 ps=411.6 ; twice MA at I, own well
+XRB vdd nr vss sky130_fd_pr__res_high_po W=0.69 L=4.5 ; gm1 near 0.8 mS at tt
+XMCB nb vc nbx vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=0.35 nf=40 ad=58 as=58 pd=411.6 ps=411.6
+XMCD vc vc na vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.35 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
+XMNC vc nb vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNA na nb vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNBB nb nb vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * tail diode
-XMNT vtail nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 ; four reference copies, about 10 uA at tt
-XMPT vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 ; four tail fingers
+XMNT vtail nb vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; one reference copy, about 25 uA at tt
+XMPT vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10 ; ten tail fingers
 
 * start-up
 * with the reference off, nb is low, MSD is off and MSU holds ns high, so MST pulls vc down. that turns

@@ -100,6 +100,14 @@ def test_residue_of_the_wrong_sign_is_negative():
     assert figures["residue_mv"] == pytest.approx(-6.0, rel=1e-3)
 
 
+@pytest.mark.parametrize("static_mv, worst", [(2.0, 4.0), (-2.0, 4.0), (7.0, -1.0)])
+def test_residue_is_taken_from_the_static_output(static_mv, worst):
+    # outputs of +6 mV and -6 mV about a static output: the side that the static output leans toward is the weak one
+    time, waves = synthetic(decisions.SEQUENCE_MV, residue=(6.0, 6.0))
+    figures = decisions.check_sequence(time, waves, PERIOD, VDD, trip_mv=0.3, static_mv=static_mv)
+    assert figures["residue_mv"] == pytest.approx(worst, rel=1e-3)
+
+
 @pytest.mark.parametrize("late, early", [(1.5e-9, 1.0e-9), (1.0e-9, 1.5e-9)])
 def test_margin_picks_the_latest_decision_in_both_orders(late, early):
     sequence = (-400.0, 2.0, 400.0, -2.0)
