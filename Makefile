@@ -5,7 +5,7 @@ CORNER ?= tt
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build rtl layout test unit signoff sim pending clean
+.PHONY: all build rtl layout test unit signoff sim pending crossings offset-statistics clean
 
 all: build
 
@@ -44,6 +44,14 @@ test: unit signoff pending
 
 sim: build
 	signoff sim signoff/comparator.toml $(BENCH) --corner $(CORNER)
+
+# outside CI: each block's shortest bench at the crossings of the ranges, and the untrimmed offset over
+# 100 seeds, both written under doc/
+crossings: build
+	$(PYTHON) sweeps/record.py crossings
+
+offset-statistics: build
+	$(PYTHON) sweeps/record.py offset
 
 clean:
 	rm -rf build spec

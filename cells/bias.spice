@@ -9,7 +9,7 @@ XMPL vload vload vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 
 
 * dac unit diode
 * XMPX returns one tail finger of reference current, so the diode gets 15 uA from ibias less about
-* 2.5 uA that rises with temperature. I_u then falls by as much as the trim loses on its way from the
+* 3 uA that rises with temperature. I_u then falls by as much as the trim loses on its way from the
 * outputs through M2, where the summing node conductance takes a share that grows when hot.
 XMND vdac ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6 ; 15 uA
 XMPX vdac vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one tail finger
@@ -23,12 +23,15 @@ XM2R vcg vcg vxr vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0
 XMD vxr vxr vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion, summing nodes near 0.58 V at tt
 
 * constant-gm reference
-* MA, MB and the cascodes are M1 fingers, and MA runs at the M1 current density, so gm1 follows 1/RB.
-* MCD copies the branch current out of na, so MA carries 2 I. MCB is four times MCD, which holds the
-* drain of MB one reference drop below na and gives MB the drain-source voltage of MA.
+* MA is a replica of one M1 and runs at its current density, so gm1 follows 1/RB. MCD copies the branch
+* current out of na, so MA carries 2 I. MCB is four times MCD, which holds the drain of MB one reference
+* drop below na and gives MB the drain-source voltage of MA.
+* the pair sets I through about 50 mV of gate voltage difference, so its threshold mismatch moves the
+* tail directly. the pair and the nmos mirrors are sized for a current sigma of about 2 %, which is why
+* the reference runs at a quarter of the tail current and not at a tenth of it.
 XMA na na vdd vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=20 ad=29 as=29 pd=205.8 ps=205.8 ; an M1 replica at 2 I
 XMB nbx na nr nr sky130_fd_pr__pfet_01v8_lvt W=400 L=0.35 nf=40 ad=58 as=58 pd=411.6 ps=411.6 ; twice MA at I, own well
-XRB vdd nr vss sky130_fd_pr__res_high_po W=0.69 L=4.5 ; gm1 near 0.8 mS at tt
+XRB vdd nr vss sky130_fd_pr__res_high_po W=0.69 L=4.5 ; gm1 near 0.95 mS at tt
 XMCB nb vc nbx vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=0.35 nf=40 ad=58 as=58 pd=411.6 ps=411.6
 XMCD vc vc na vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.35 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
 XMNC vc nb vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -36,7 +39,7 @@ XMNA na nb vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 
 XMNBB nb nb vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * tail diode
-XMNT vtail nb vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; one reference copy, about 25 uA at tt
+XMNT vtail nb vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; one reference copy, about 30 uA at tt
 XMPT vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10 ; ten tail fingers
 
 * start-up

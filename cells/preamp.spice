@@ -1,7 +1,7 @@
 .subckt preamp inp inn outp outn fbp fbn vtail vload vsink vcg vdd vss
 
 * tail
-XMT src vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=40 m=40 ; 40 copies of the bias diode, about 100 uA at tt
+XMT src vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=40 m=40 ; 40 copies of the bias diode, about 120 uA at tt
 
 * input pair
 * M1 with gate inn drains into xp, so outp - outn follows inp - inn.
@@ -13,11 +13,12 @@ XM2p outp vcg xp vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=2 ad=0.725 as=0.7
 XM2n outn vcg xn vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; lvt keeps vcg below vdd at ss_cold
 
 * loads
-XMLp outp vload vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 ; 8 copies of the bias diode, 40 uA
-XMLn outn vload vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 ; 8 copies of the bias diode, 40 uA
+XMLp outp vload vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 ; 8 copies of the bias diode, 40 uA, short so the output carries little drain
+XMLn outn vload vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 ; 8 copies of the bias diode, 40 uA, short so the output carries little drain
 
 * summing node sinks
-* the sink stays 5 uA below the load, so Mf keeps current with M1 off and no DAC current on its side.
+* the sink stays 10 uA below the load, so Mf keeps current with M1 off and no DAC current on its side.
+* at 5 uA the starved side recovered too slowly after a full-scale input at code 0 and ss_hot.
 XMSp xp vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=12 m=12 ; 12 bias fingers, 30 uA
 XMSn xn vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=12 m=12 ; 12 bias fingers, 30 uA
 

@@ -1,0 +1,145 @@
+"""Runs the sweeps that stay outside CI and writes their results as reStructuredText under doc/."""
+
+import argparse
+import csv
+import math
+import os
+import statistics
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MAIN_CORNERS = {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
+CROSSING_BENCHES = ["preamp_ac", "preamp_loop", "decide", "trim_range", "startup_forced", "noise"]
+
+
+class RecordError(Exception):
+    pass
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise RecordError("no git commit to name")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def signoff_sim(config, benches, corner, out, jobs, extra=()):
+    command = ["signoff", "sim", config, *benches, "--corner", corner, "-j", str(jobs), "--out", str(out), *extra]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out / "sim.log").parent.mkdir(parents=True, exist_ok=True)
+    (out / "sim.log").write_text(result.stdout + result.stderr)
+    return result.returncode
+
+
+def read_table(path):
+    """Rows of signoff's markdown table: a dict a row, keyed by its header."""
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("|")]
+    if len(lines) < 2:
+        raise RecordError(f"{path} holds no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise RecordError(f"{path}: a row of {len(cells)} cells under {len(header)} headings")
+        rows.append(dict(zip(header, cells)))
+    return rows
+
+
+def list_table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: " + " ".join(map(str, widths)), ""]
+    for row in [header] + rows:
+        lines.append("   * - " + row[0])
+        lines += ["     - " + cell for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def corner_words(corner):
+    words = f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C"
+    if "res" in corner:
+        words += f", {corner['res']} passives"
+    return words
+
+
+def crossings(jobs):
+    config = tomllib.loads((ROOT / "sweeps" / "crossings.toml").read_text())
+    corners = [corner for corner in config.get("corner", []) if corner["name"] not in MAIN_CORNERS]
+    if not corners:
+        raise RecordError("sweeps/crossings.toml defines no crossing")
+    table = []
+    failed_runs = []
+    for corner in corners:
+        name = corner["name"]
+        out = ROOT / "build" / "crossings" / name
+        status = signoff_sim("sweeps/crossings.toml", CROSSING_BENCHES, name, out, jobs)
+        margins = ROOT / "build" / "crossings" / f"{name}.margins"
+        status |= signoff_sim("sweeps/crossings.toml", ["preamp_margins"], name, margins, jobs, ["--schematic"])
+        if status:
+            failed_runs.append(name)
+        for folder in (out, margins):
+            try:
+                rows = read_table(folder / "spec" / "table.md")
+            except RecordError as error:
+                table.append([name, corner_words(corner), "(no table)", "", "", str(error)])
+                continue
+            for row in rows:
+                table.append([name, corner_words(corner), row["Row"], f"{row['Worst']} {row['Unit']}",
+                              row["Limit"], row["Status"]])
+    text = (f"Written by sweeps/record.py crossings from a run on commit {commit()}. "
+            "Each row is the worst figure at that crossing, on the netlists named in its status.\n\n")
+    if failed_runs:
+        text += "signoff sim exited non-zero at: " + ", ".join(failed_runs) + ".\n\n"
+    text += list_table(["Crossing", "Process, supply, temperature", "Row", "Worst", "Limit", "Status"],
+                       table, [14, 20, 34, 12, 12, 16])
+    (ROOT / "doc" / "crossings_results.rst").write_text(text)
+    return 1 if failed_runs else 0
+
+
+def offset_statistics(jobs):
+    out = ROOT / "build" / "offset_statistics"
+    status = signoff_sim("sweeps/offset.toml", ["decide"], "tt", out, jobs, ["--samples", "100"])
+    values = []
+    path = out / "spec" / "values.csv"
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] == "offset_untrimmed_statistics":
+                values.append(float(record["value"]))
+    if len(values) < 2 or not all(math.isfinite(value) for value in values):
+        raise RecordError(f"{len(values)} usable samples of the untrimmed trip point")
+    sigma = statistics.stdev(values)
+    mean = statistics.fmean(values)
+    text = (f"Written by sweeps/record.py offset from a run on commit {commit()}. "
+            f"The trip point at code 32 before trim (decide testbench, tt) over {len(values)} fixed-seed "
+            f"mismatch samples has a mean of {mean:.2f} mV and a standard deviation of {sigma:.2f} mV, "
+            f"with the extremes at {min(values):.2f} and {max(values):.2f} mV.")
+    if status:
+        text += " signoff sim exited non-zero on this run."
+    (ROOT / "doc" / "offset_statistics_results.rst").write_text(text + "\n")
+    print(f"offset sigma = {sigma:.3f} mV over {len(values)} samples")
+    return status
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("sweep", choices=["crossings", "offset"])
+    parser.add_argument("-j", "--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 2))
+    arguments = parser.parse_args()
+    run = crossings if arguments.sweep == "crossings" else offset_statistics
+    return run(arguments.jobs)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RecordError, OSError, ValueError, KeyError) as error:
+        print(f"record: {error}", file=sys.stderr)
+        sys.exit(1)
