@@ -77,15 +77,4 @@ XMUD cd vdd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58
 XSPD outp en cd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSND outn enb cd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-cc0 c0 vss 1f ; source to switch pair
-cc1 c1 vss 1f
-cc2 c2 vss 1f
-cc3 c3 vss 2f
-cc4 c4 vss 2f
-cc5 c5 vss 3f
-cch ch vss 1f
-cchm chm vss 0.5f
-ccd cd vss 1f
-
 .ends trim_dac
