@@ -34,11 +34,4 @@ XRSn sfn vss vss sky130_fd_pr__res_high_po W=1.41 L=8 ; about 2 k, half the gain
 * the outputs carry no damping capacitor. the loop keeps about 90 deg of margin with the DAC and latch
 * as its only load, and 8 fF of MIM per side cost 40 % of the bandwidth.
 
-* wire loads
-cxp xp vss 3f ; input pair, common gate, Mf and sink meet here
-cxn xn vss 3f
-csrc src vss 3f ; common source across the pair
-csfp sfp vss 1f
-csfn sfn vss 1f
-
 .ends preamp
