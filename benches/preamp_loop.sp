@@ -1,21 +1,18 @@
 preamp_loop: loop gain of the shunt feedback, broken at the Mf gates
 .include ../cells/comparator.spice
+.include preamp_load.inc
 
-* code 32, latch in reset, inputs at 0.5 V through 250 ohm
+* code 32, loaded as in use, inputs at 0.5 V through 250 ohm
 vdd vdd 0 {vdd}
 vcm vcm 0 0.5
 vhi hi 0 {vdd}
-iib vdd ib 10u
-xb ib vtail vload vdac vcg vdd 0 bias
 rsp vcm ip 250
 rsn vcm in 250
-xp ip in op on fbp fbn vtail vload ib vcg vdd 0 preamp
+xc ip in op on fbp fbn hi 0 0 0 0 0 vdd 0 loaded_preamp
 
 * differential voltage injection between each output and its Mf gate
 vfbp op fbp dc 0 ac 1
 vfbn on fbn dc 0 ac 1 180
-xd hi 0 0 0 0 0 0 op on vdac vdd 0 trim_dac
-xl op on 0 sb rb vdd 0 latch
 .control
 set num_threads=1
 op

@@ -1,12 +1,12 @@
-trim_dac_steps: differential output current at every code, outputs held at the preamplifier common mode
+trim_dac_steps: differential output current at every code, outputs held at the preamplifier summing-node bias
 .include ../cells/bias.spice
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 xbias ibias vtail vload vdac vcg vdd 0 bias
 
-* outputs held at 0.90 V, current monitors
-vhold hold 0 0.9
+* outputs held at 0.6 V, current monitors
+vhold hold 0 0.6
 vmp outp hold 0
 vmn outn hold 0
 

@@ -5,20 +5,18 @@ XMNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd
 
 * load diode
 XMNL vload ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 ; 5 uA
-XMPL vload vload vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the preamp load finger
+XMPL vload vload vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=0.6 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; the preamp load finger
 
 * dac unit diode
-* XMPX returns one tail finger of reference current, so the diode gets 15 uA from ibias less about
-* 3 uA that rises with temperature. I_u then falls by as much as the trim loses on its way from the
-* outputs through M2, where the summing node conductance takes a share that grows when hot.
+* I_u is a fixed share of ibias while gm1 follows 1/RB, so the step I_u/gm1 moves with the resistor corner
+* and little with temperature.
 XMND vdac ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6 ; 15 uA
-XMPX vdac vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one tail finger
-XMPD vdac vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=27 m=27 ; 27 dac units, I_u about 0.4 uA at tt
+XMPD vdac vdac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=27 m=27 ; 27 dac units, I_u about 0.55 uA at tt
 
 * common gate bias
 * the summing nodes sit one XMD gate-source drop above vss, which falls when hot and keeps M1 out of
 * triode at the hot corners. A resistor here rises instead.
-XMPC vcg vload vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA
+XMPC vcg vload vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=0.6 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; 5 uA
 XM2R vcg vcg vxr vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; near the M2 current density
 XMD vxr vxr vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion, summing nodes near 0.58 V at tt
 

@@ -11,16 +11,18 @@
 xclock clk track track_b latch_clk vdd vss clock_gen
 xbias ibias vtail vload vdac vcg vdd vss bias
 xth vinp vinn vcm_p vcm_n track track_b trim_en hp hn vdd vss track_hold
-xpre hp hn outp outn outp outn vtail vload ibias vcg vdd vss preamp
-xdac trim5 trim4 trim3 trim2 trim1 trim0 trim_en outp outn vdac vdd vss trim_dac
+xpre hp hn outp outn outp outn xp xn vtail vload ibias vcg vdd vss preamp
+xdac trim5 trim4 trim3 trim2 trim1 trim0 trim_en xp xn vdac vdd vss trim_dac
 xlatch outp outn latch_clk sb rb vdd vss latch
 xsr sb rb q qb vdd vss sr_latch
 
 * wire loads between blocks
 c1 hp vss 2f ; held nodes, short run to the input pair
 c2 hn vss 2f
-c3 outp vss 4f ; preamp to latch and dac
+c3 outp vss 4f ; preamp to latch
 c4 outn vss 4f
+c15 xp vss 4f ; dac to the summing nodes
+c16 xn vss 4f
 c5 track vss 6f ; clock generator to the switch gates
 c6 track_b vss 6f
 c7 latch_clk vss 4f

@@ -1,10 +1,11 @@
-.subckt preamp inp inn outp outn fbp fbn vtail vload vsink vcg vdd vss
+.subckt preamp inp inn outp outn fbp fbn xp xn vtail vload vsink vcg vdd vss
 
 * tail
 XMT src vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=40 m=40 ; 40 copies of the bias diode, about 120 uA at tt
 
 * input pair
-* M1 with gate inn drains into xp, so outp - outn follows inp - inn.
+* M1 with gate inn drains into xp, so outp - outn follows inp - inn. the summing nodes are ports
+* because trim_dac injects there.
 XM1p xp inn src vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=20 ad=29 as=29 pd=25.8 ps=25.8 ; large for matching, gate about 130 fF
 XM1n xn inp src vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=20 ad=29 as=29 pd=25.8 ps=25.8 ; large for matching, gate about 130 fF
 
@@ -13,8 +14,8 @@ XM2p outp vcg xp vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=2 ad=0.725 as=0.7
 XM2n outn vcg xn vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; lvt keeps vcg below vdd at ss_cold
 
 * loads
-XMLp outp vload vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 ; 8 copies of the bias diode, 40 uA, short so the output carries little drain
-XMLn outn vload vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 ; 8 copies of the bias diode, 40 uA, short so the output carries little drain
+XMLp outp vload vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=0.6 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=8 m=8 ; 8 copies of the bias diode, 40 uA, short so the output carries little drain
+XMLn outn vload vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=0.6 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=8 m=8 ; 8 copies of the bias diode, 40 uA, short so the output carries little drain
 
 * summing node sinks
 * the sink stays 10 uA below the load, so Mf keeps current with M1 off and no DAC current on its side.
@@ -32,7 +33,11 @@ XMfn xn fbn sfn vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 p
 XRSp sfp vss vss sky130_fd_pr__res_high_po W=1.41 L=8 ; about 2 k, half the gain at tt
 XRSn sfn vss vss sky130_fd_pr__res_high_po W=1.41 L=8 ; about 2 k, half the gain at tt
 
-* the outputs carry no damping capacitor. the loop keeps about 90 deg of margin with the DAC and latch
-* as its only load, and 8 fF of MIM per side cost 40 % of the bandwidth.
+* output capacitors
+* with the DAC on the summing nodes the outputs carry only the latch, and the bandwidth nearly doubled to
+* about 900 MHz at ss_hot, with 0.6 dB of peaking and the noise bandwidth to match. a small MIM on each
+* output trades that surplus for noise and damping.
+XCp outp vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 ; about 20 fF
+XCn outn vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 
 .ends preamp

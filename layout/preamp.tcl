@@ -8,16 +8,17 @@ set pair_fingers 20
 set common_gate_width 5
 set common_gate_length 0.15
 set common_gate_fingers 2
-set load_width 4
-set load_length 1
+set load_width 2.4
+set load_length 0.6
 set load_count 8
 set sink_width 1
 set sink_length 2
-set sink_count 14
+set sink_count 12
 set feedback_width 6
 set feedback_length 0.5
 set degeneration_width 1.41
 set degeneration_length 8
+set damping_size 3
 
 # rows per group
 set tail_rows 2
@@ -418,6 +419,23 @@ foreach y $sink_y {
 }
 rect m1 -0.2 [expr {[lindex $sink_y end] - $sink_half}] 0.2 [expr {[lindex $sink_y 0] + $sink_half}]
 
+# output damping capacitors, top plate to the output line of M2, bottom plate to the substrate ring
+set damping_x 4.0
+set damping_y [expr {$psub_top - 3.0}]
+foreach side {-1 1} orient {0 h} {
+    set x [expr {$side * $damping_x}]
+    place sky130_fd_pr__cap_mim_m3_1 $x $damping_y $orient w $damping_size l $damping_size
+    set output_x [expr {$side * ($common_gate_x + (1 - $common_gate_fingers / 2.0) * $common_gate_pitch)}]
+    rect m4 $output_x [expr {$damping_y - 0.25}] $x [expr {$damping_y + 0.25}]
+    box values [um [expr {$output_x - 0.16}]] [um [expr {$damping_y - 0.16}]] \
+        [um [expr {$output_x + 0.16}]] [um [expr {$damping_y + 0.16}]]
+    sky130::via3_draw
+    set bottom [expr {$x - $side * 1.35}]
+    pad_via2 $bottom $damping_y
+    rect m2 [expr {$bottom - 0.15}] $damping_y [expr {$bottom + 0.15}] $psub_top
+    pad_via1 $bottom $psub_top
+}
+
 # feedback degeneration
 set resistor sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $degeneration_width]]
 set terminal [expr {$degeneration_length / 2.0 + 1.0}]
@@ -449,8 +467,8 @@ pin vsink m1 0 [lindex $sink_y 0]
 pin vcg m1 0 $vcg_y
 pin vdd m1 [expr {-$nwell_ring_x}] [expr {($nwell_top + $nwell_bottom) / 2.0}]
 pin vss m1 [expr {-$psub_ring_x}] [expr {$psub_bottom + 0.6}]
-net_label xp m2 [expr {-$drop_x + 0.3}] $n1_mid
-net_label xn m2 [expr {$drop_x - 0.3}] $n1_mid
+pin xp m2 [expr {-$drop_x + 0.3}] $n1_mid
+pin xn m2 [expr {$drop_x - 0.3}] $n1_mid
 net_label src m2 0 $source_mid
 net_label sfp m3 [expr {-$feedback_x + $feedback_contact}] [expr {$n1_y - 3.0}]
 net_label sfn m3 [expr {$feedback_x - $feedback_contact}] [expr {$n1_y - 3.0}]
