@@ -36,13 +36,4 @@ xm16 sb mid_s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xm17 rb mid_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm18 rb mid_r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-c1 out_s vss 1f
-c2 out_r vss 1f
-c3 ds vss 0.5f
-c4 dr vss 0.5f
-c5 tail vss 0.5f
-c6 mid_s vss 0.5f
-c7 mid_r vss 0.5f
-
 .ends latch
