@@ -5,7 +5,7 @@ CORNER ?= tt
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build rtl layout test unit signoff sim pending crossings offset-statistics clean
+.PHONY: all build rtl layout test unit signoff sim pending margins crossings offset-statistics clean
 
 all: build
 
@@ -44,6 +44,10 @@ test: unit signoff pending
 
 sim: build
 	signoff sim signoff/comparator.toml $(BENCH) --corner $(CORNER)
+
+# outside CI: saturation margins of the preamp's devices, read by instance name from the schematic
+margins: build
+	signoff sim sweeps/crossings.toml preamp_margins --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic
 
 # outside CI: each block's shortest bench at the crossings of the ranges, and the untrimmed offset over
 # 100 seeds, both written under doc/
