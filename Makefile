@@ -5,7 +5,7 @@ CORNER ?= tt
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build rtl layout test unit signoff sim pending margins crossings offset-statistics clean
+.PHONY: all build rtl layout test unit signoff sim pending margins crossings offset-statistics plots clean
 
 all: build
 
@@ -56,6 +56,10 @@ crossings: build
 
 offset-statistics: build
 	$(PYTHON) sweeps/record.py offset
+
+# layout pictures for the documents, drawn by KLayout's Python module
+plots: layout
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) doc/plots/layout_png.py build/layout/$$cell.gds || exit 1; done
 
 clean:
 	rm -rf build spec

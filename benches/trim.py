@@ -17,6 +17,12 @@ START_EDGE = 2
 SEARCH_CYCLES = trimlib.BITS * trimlib.CYCLES_PER_BIT
 SEARCH_STOP = (START_EDGE + SEARCH_CYCLES + 2.5) * PERIOD
 TRIP_STOP = 2.2 * PERIOD
+# each transient stops a little later than the one before, so that a plot left over from it shows
+# in the step line. steps of 1 ps gave a stop at 11.03 ns whose last time step ngspice could not take
+# with the extracted latch, in every sample. steps of 20 ps over at most 1 ns stay before the next
+# sampling edge.
+STOP_STEP = 20e-12
+STOP_STEPS = 50
 LOGIC_DELAY = 300e-12
 NOISE_DELAY = 0.3e-9
 SAME_DRAW = 10e-6
@@ -139,7 +145,7 @@ while k lt {steps}
   alter vinp_src dc = $&vp
   alter vinn_src dc = $&vn
   let run = run + 1
-  let stop = {TRIP_STOP:g} + run * 1p
+  let stop = {TRIP_STOP:g} + (run - {STOP_STEPS} * floor(run / {STOP_STEPS})) * {STOP_STEP:g}
   tran 20p $&stop
   let level = v(q)[length(time) - 1]
   let reached = time[length(time) - 1]

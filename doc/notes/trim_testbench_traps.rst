@@ -8,3 +8,4 @@ These were met while bringing up the trim testbench, first on a scratch stand-in
 - With d_cosim present, the transient stalled when the steps of the seeded noise sources fell on the clock's breakpoints (at 70 ns or 545 ns, depending on the seed). The noise steps now fall 0.3 ns after each clock edge.
 - A ``.save`` line stops ``.noise`` from keeping its output ("no data saved for Noise analysis"), so only the transient decks save nodes.
 - signoff runs ngspice with its own ``.spiceinit`` (through ``SPICE_USERINIT_DIR``). A deck from a run folder rerun by hand without it drew a different mismatch (13.5 mV against -2.1 mV at sample 2), so runs are reproduced with that variable set.
+- Each transient of the trip search stops a little later than the one before, so that a plot left over from a failed run shows as a stop time that does not match. With 1 ps between stops and the latch extracted, the transient that stopped at 11.03 ns ended in "Timestep too small" with 2.5e-23 s left, in all 12 samples of the CI run, and the trim testbench gave no value. The stops now step by 20 ps and wrap after 1 ns, before the next sampling edge. A rerun of the failing sample with these stops finished every transient.
