@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was reviewed before design work by reviewers who had only the specification and the plan. The table keeps each finding, the fix now in the design (or the reason for none), the run or row that covers it, and its status after the first transistor-level cut. A second reading of the plan gave the cases S1 to S3. The figures in the status column come from the CI run on the schematic that the README names, unless a scratch run is stated.
+The architecture was reviewed before design work by reviewers who had only the specification and the plan. The first table keeps each finding, the fix now in the design (or the reason for none), the run or row that covers it, and its status. A second reading of the plan gave the cases S1 to S3. The first transistor-level cut was then reviewed in turn, which gave R13 to R18 in the second table. The figures in the status columns come from the CI run that the README names, with preamp, latch and trim_dac simulated from their extracted layouts and the other blocks from their schematics, unless a scratch run is stated.
 
 .. list-table::
    :header-rows: 1
@@ -18,31 +18,31 @@ The architecture was reviewed before design work by reviewers who had only the s
      - tt, 12 mismatch samples. A search that keeps the last code still reading positive leaves a residual in (0, 1 step], and with 0.4 mV of noise the worst sample exceeds 1 mV in about 30 % of seeds.
      - trim_dac has a half-unit source steered to outp while trim_en is high and to outn otherwise, so the search sees the trip point half a step lower and rounds.
      - Row offset_trimmed (trim testbench).
-     - Met. offset_after_mv at most 0.84 mV over 12 samples. The half unit is two unit fingers in series with an idle copy on the other output, and trim_en moves the trip point by 0.48 to 0.51 of a step (scratch runs). The logic testbench case with the offset at 0.95 of a step is not built yet (pending with the logic testbench).
+     - Met. offset_after_mv at most 0.68 mV over 12 samples. The half unit is two unit fingers in series with an idle copy on the other output. The logic testbench case with the offset at 0.95 of a step is not built yet (pending with the logic testbench).
    * - R2
      - high
      - Every corner, code 32. Mf carries the M1, M2 and DAC currents, so gm1/gmf falls to 6 to 9.3 dB.
-     - A sink at each summing node takes 35 µA, 5 µA below the 40 µA load alone, so Mf carries about the M1 current plus that side's DAC current and never starves. Each Mf has a res_high_po in its source, so the gain is about gm1 (1/gmf + RS).
-     - Row preamp_gain at every corner, vds_margin_mv of preamp_ac.
-     - Met. Gain 9.22 dB (ss_cold) to 12.03 dB.
+     - A sink at each summing node takes 30 µA, 10 µA below the 40 µA load alone, so Mf carries about the M1 current plus that side's DAC current and never starves. Each Mf has a res_high_po in its source, so the gain is about gm1 (1/gmf + RS).
+     - Row preamp_gain at every corner, preamp_margins (make margins).
+     - Met. Gain 10.59 dB (ss_cold) to 13.87 dB (ff_hot). The saturation margins are read on the schematic by make margins and make crossings, outside CI (R14).
    * - R3
      - high
      - ss_hot, -400 mV then +2 mV. With M1's gate in the hold capacitance the time constant reaches 0.46 ns and the +2 mV sample can be held near -0.3 mV.
      - 9 µm nfet_01v8_lvt switches and a 76 fF MIM beside the 130 fF gate of M1. Scratch runs gave a time constant of 0.114 ns at tt and 0.157 ns at ss_hot.
      - Rows decisions at every corner, hold_error_mv of decide.
-     - Met. hold_error_mv 0.048 mV at tt, 0.073 mV at ss_hot (code 32).
+     - Met. hold_error_mv 0.12 mV at tt and 0.08 mV at ss_hot at code 32.
    * - R4
      - high
      - Every corner. With 25 fF on the output and 50 to 80 fF on the summing node, damping is about 0.34, phase margin about 37 degrees and peaking about 3.9 dB.
-     - No output capacitor. The DAC and latch load each output more heavily than the plan assumed, and the loop shows 89 to 98 degrees of margin without one. An 8 fF MIM cost 40 % of the bandwidth.
+     - A 3 µm by 3 µm cap_mim_m3_1 (about 20 fF) on each output. The first cut carried none, because the DAC and latch loaded the outputs heavily. Once the DAC moved to the summing nodes (R16) the outputs carried only the latch, and the capacitor brings the bandwidth back from about 900 MHz to about 550 MHz at ss_hot for the sake of noise.
      - Rows preamp_phase_margin, preamp_peaking, preamp_bandwidth, noise.
-     - Met. Phase margin 89.3 to 97.2 degrees, no peaking, bandwidth 498 MHz (ss_hot) and above. The preamp noise part is 0.41 mV at tt and 125 C, over its 0.22 mV budget, because the noise bandwidth is wider without the capacitor. The total, 0.54 mV at worst, meets the limit.
+     - Met. Phase margin 79.0 degrees and above, no peaking, bandwidth 549 MHz (ss_hot) and above, noise 0.43 mV at worst (R18).
    * - R5
      - high
      - A sample trimmed at 27 C and held at 125 C. With I_u constant and gm1 falling, the correction grows 28 %.
-     - The input pair is biased from a constant-gm reference (beta multiplier with a res_high_po, made of M1 fingers at M1's current density, cascoded so that both devices see the same drain-source voltage), and I_u comes from ibias less one tail finger, which offsets the trim lost through M2 when hot. The reference has a start-up path.
+     - The input pair is biased from a constant-gm reference (beta multiplier with a res_high_po, MA a replica of one M1 at M1's current density, cascoded so that both reference devices see the same drain-source voltage), and I_u is a fixed share of ibias. The DAC feeds the summing nodes, so no share of the trim is lost through M2. The reference has a start-up path.
      - Row offset_trimmed_held, step_mv of trim_range at every corner, rows startup and startup_forced.
-     - Met. offset_held_mv at most 1.46 mV over 12 samples. The step moves +2.2 % from -40 to 125 C at tt and -0.7 % at ff (trim_range with --at temp=-40,125).
+     - Met. offset_held_mv at most 1.66 mV over 12 samples. The step moves +3.7 % from -40 to 125 C at tt (trim_range with --at temp=-40,125, scratch run).
    * - R6
      - high
      - model_delay at every corner. t0 and τ from the latch alone leave out t_d and t_sr.
@@ -64,33 +64,33 @@ The architecture was reviewed before design work by reviewers who had only the s
    * - R9
      - medium
      - The planted MSB fault (16 units for 32) moves only the down range.
-     - The fault entry is to name spec:trim_range_down.
+     - The fault entry names spec:trim_range_down. Since trim_dac is drawn, the fault is a patch to its layout script that connects only 16 of the MSB's 32 unit fingers, and the layout is rebuilt.
      - The fault entry.
-     - Not built yet (pending).
+     - Met. The fault is caught (faults check of the CI run).
    * - R10
      - medium
      - offset_untrimmed_sigma. A sigma of magnitudes reads about 0.6 of the true sigma.
      - offset_before_mv is printed with its sign.
      - Row offset_untrimmed_sigma.
-     - Built. Sigma 4.33 mV over 12 samples (stretch row, met).
+     - Built. Sigma 6.03 mV over 12 samples, over the 5 mV of the stretch row, which is printed as missed. make offset-statistics reads 5.86 mV over 100 samples (the crossings document).
    * - R11
      - medium
      - -400 mV then +2 mV. M2 nearly cuts off, the output slews, and the undershoot arrives about 3.5 ns after the step.
-     - The first cut did not recover in time (residue -1 mV at tt). The gain was brought to about 11 dB with more gm1, a smaller RS and a wider Mf, which raised the bandwidth to 870 MHz at tt. The loop is overdamped, so no undershoot appears.
+     - The first cut did not recover in time (residue -1 mV at tt). The gain was brought to about 11 dB with more gm1, a smaller RS and a wider Mf. The loop is overdamped, so no undershoot appears. The residue is now measured against the preamp output with the input at the trip point (R16).
      - Rows decisions at every corner, residue_mv of decide.
-     - Met. residue_mv 5.4 mV at tt and 5.6 mV at ss_hot at code 32. At ss_hot and codes 0 and 63 it is -0.4 mV and the decisions are still correct.
+     - Met. residue_mv at least 6.56 mV at code 32 and 3.41 mV at codes 0 and 63 (ss_cold).
    * - R12
      - medium
      - CI time. 4,900 cycles of the chain at 1 to 2 s each do not fit 30 minutes on 8 cores.
-     - Trip points by bisection in the ngspice control language, two cycles a step, bracketed to ±64 mV. A chain cycle costs about 0.6 s at tt, and the whole CI run took 6 min 17 s on 8 cores.
+     - Trip points by bisection in the ngspice control language, two cycles a step, bracketed to ±64 mV.
      - The CI log, the README.
-     - See the README for the measured cost.
+     - See the README for the measured cost of a chain cycle and the CI time.
    * - S1
      - high
      - A part trimmed to code 0 or 63. With a sink of the M2 current less a few µA, one side's Mf starves at full scale and the output collapses.
-     - The sink is 5 µA below the load current alone, and the DAC current flows in Mf.
+     - The sink is 10 µA below the load current alone, and the DAC current flows in Mf. The DAC feeds the summing nodes (R16).
      - Rows decisions_code0 and decisions_code63 (decide at codes 0 and 63, every corner).
-     - Met at all five corners. The first run failed at ff_hot and code 63 through latch kickback, which is now fixed in the latch.
+     - Met at all five corners on the extracted core, residue at least 3.41 mV.
    * - S2
      - high
      - An input that moves during hold. A track-and-hold that never holds passes a testbench whose input stays still until clk falls.
@@ -102,4 +102,56 @@ The architecture was reviewed before design work by reviewers who had only the s
      - A fast supply ramp starts the self-biased reference through coupling and hides a dead start-up path.
      - startup_forced starts from the zero-current state forced through the operating point at full supply with the clock stopped for 100 ns, and requires the tail gate to leave vdd within those 100 ns. Without its start-up device the reference started only after 459 ns, through leakage (scratch run at tt).
      - Rows startup_forced and startup_forced_time at every corner.
-     - Met. 13.6 to 34.4 ns.
+     - Met. 11.1 to 25.7 ns.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and testbenches and rerun at the corners, at eight crossings and with 12 mismatch samples of the preamplifier at ss_cold. Every locked row held on the schematic. The findings below stood between that schematic and a signed-off extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - R13
+     - high
+     - LVS of the drawn preamp. 0 V sources joined each output to its Mf gate (the loop testbench's injection points), and a third joined ibias and vsink in bias. LVS refuses ideal elements.
+     - The Mf gates are ports fbp and fbn, joined to the outputs in the top cell, and preamp_loop injects between output and port in the testbench. bias has one ibias port, which the sink gates share. No cell holds a source.
+     - LVS of preamp. The Mf fault, now a slip in the top cell's wiring of fbp and fbn.
+     - Met. preamp, latch and trim_dac match their schematics. The Mf fault fails decisions_typical (4 errors at tt in a scratch run) and is caught.
+   * - R14
+     - high
+     - preamp_ac on the extracted preamp. The testbench read M1 and Mf through device names, which extraction renumbers, and noise pinned latch nets by name.
+     - preamp_ac prints no device parameter. The saturation margins of M1, M2 and Mf moved to preamp_margins, which runs on the schematic through make margins and make crossings, outside CI. The latch nets that noise pins (out_s, out_r) are labelled in its layout.
+     - preamp_ac and noise at every corner on the extracted blocks.
+     - Met.
+   * - R15
+     - high
+     - preamp_gain at ss_cold over 12 mismatch samples. The reference pair (7 and 14 µm²) and its W = L = 2 µm mirrors moved the tail current by about 12 % sigma, and the gain ranged from 7.65 to 10.20 dB.
+     - The reference runs at ten times its former current. MA is a replica of one M1 (W = 200 µm), MB is twice MA, the NMOS mirrors are W = 20 µm and L = 2 µm, and one reference copy feeds ten tail-diode fingers.
+     - Project row preamp_gain_mismatch (preamp_ac at ss_cold, 12 samples).
+     - Met. 10.23 dB at worst, sigma 0.23 dB.
+   * - R16
+     - medium
+     - ss_hot, code 0, -2 mV after +400 mV. Mf kept 5 µA when M1 and the DAC current were on the other side, and residue_mv, measured against 0 V, flagged the wrong decision as the weak one.
+     - The sink is 10 µA below the load. The residue is measured against the preamp output with the input held at the trip point, at the same code. Once trim_dac was drawn, its source nodes on the outputs failed every ±2 mV decision at codes 0 and 63 at ss_hot and ff_hot, so the DAC now feeds the summing nodes, the place that the plan gives for a DAC that the outputs cannot serve.
+     - Rows decisions_code0 and decisions_code63, residue_mv of decide.
+     - Met. residue_mv at least 3.41 mV at codes 0 and 63, 6.56 mV at code 32.
+   * - R17
+     - medium
+     - preamp_bandwidth at ss_hot. preamp_ac loaded the preamp with the latch in reset and without the wires between blocks, and read 498 MHz where the loads of use gave 444 MHz.
+     - preamp_ac, preamp_loop and noise load the preamp through one subcircuit: its own bias, trim_dac, the latch clocked with its integrating nodes at vdd, and the top cell's wire loads. The loads are narrower, the tail current is higher and the DAC left the outputs.
+     - preamp_bandwidth on the extracted preamp at every corner.
+     - Met. 549 MHz at ss_hot.
+   * - R18
+     - low
+     - noise ran only code 32. At code 0 it read 0.573 mV at ss_hot. The preamp share was 0.41 mV against 0.22 mV budgeted.
+     - noise runs codes 0, 32 and 63 and reports the worst. The MIM on each output narrows the noise bandwidth.
+     - The noise row.
+     - Met. 0.43 mV at worst (code 0, ss corners at 125 C), of which the preamp share is 0.35 mV.

@@ -4,7 +4,7 @@ import argparse
 import csv
 import math
 import os
-import statistics
+import re
 import subprocess
 import sys
 import tomllib
@@ -105,27 +105,30 @@ def crossings(jobs):
 def offset_statistics(jobs):
     out = ROOT / "build" / "offset_statistics"
     status = signoff_sim("sweeps/offset.toml", ["decide"], "tt", out, jobs, ["--samples", "100"])
-    values = []
+    write_offset(out, status)
+    return status
+
+
+def write_offset(out, status):
+    """Writes the sigma that signoff computed over the samples of the statistics row."""
     path = out / "spec" / "values.csv"
     if not path.is_file():
         raise RecordError(f"{path} is missing")
     with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            if record["row"] == "offset_untrimmed_statistics":
-                values.append(float(record["value"]))
-    if len(values) < 2 or not all(math.isfinite(value) for value in values):
-        raise RecordError(f"{len(values)} usable samples of the untrimmed trip point")
-    sigma = statistics.stdev(values)
-    mean = statistics.fmean(values)
+        records = [record for record in csv.DictReader(handle) if record["row"] == "offset_untrimmed_statistics"]
+    if len(records) != 1:
+        raise RecordError(f"{len(records)} values of offset_untrimmed_statistics, expected one sigma")
+    samples = re.search(r"sigma of (\d+) samples", records[0]["where"])
+    sigma = float(records[0]["value"])
+    if not samples or not math.isfinite(sigma):
+        raise RecordError(f"no sigma over a count of samples in {records[0]}")
     text = (f"Written by sweeps/record.py offset from a run on commit {commit()}. "
-            f"The trip point at code 32 before trim (decide testbench, tt) over {len(values)} fixed-seed "
-            f"mismatch samples has a mean of {mean:.2f} mV and a standard deviation of {sigma:.2f} mV, "
-            f"with the extremes at {min(values):.2f} and {max(values):.2f} mV.")
+            f"The trip point at code 32 before trim (decide testbench, tt) has a standard deviation of "
+            f"{sigma:.2f} mV over {samples.group(1)} fixed-seed mismatch samples.")
     if status:
         text += " signoff sim exited non-zero on this run."
     (ROOT / "doc" / "offset_statistics_results.rst").write_text(text + "\n")
-    print(f"offset sigma = {sigma:.3f} mV over {len(values)} samples")
-    return status
+    print(f"offset sigma = {sigma:.3f} mV over {samples.group(1)} samples")
 
 
 def main():

@@ -1,22 +1,24 @@
 # Clocked comparator macro
 
-A clocked comparator hard macro for the analog front end of a microcontroller, on SKY130 with 1.8 V devices only. It samples a differential input of up to ±400 mV about 0.5 V, amplifies it in an active shunt feedback preamplifier, decides in a StrongARM latch and holds the decision in an SR latch until the next one. It resolves 2 mV right after a full-scale input of the opposite sign at 200 MS/s, over a 1.62 to 1.98 V supply and -40 to 125 C. A 6-bit current DAC at the preamplifier outputs trims the offset once in production, and a synthesisable successive-approximation block (trim_sar) finds the code for fuse programming.
+A clocked comparator hard macro for the analog front end of a microcontroller, on SKY130 with 1.8 V devices only. It samples a differential input of up to ±400 mV about 0.5 V, amplifies it in an active shunt feedback preamplifier, decides in a StrongARM latch and holds the decision in an SR latch until the next one. It resolves 2 mV right after a full-scale input of the opposite sign at 200 MS/s, over a 1.62 to 1.98 V supply and -40 to 125 C. A 6-bit current DAC trims the offset once in production, and a synthesisable successive-approximation block (trim_sar) finds the code for fuse programming. The preamplifier, the latch and the trim DAC are drawn in Magic and signed off on their extracted netlists.
 
 ```
                                      trim[5:0]
                                          |
  vinp ----+                          trim_dac
  vinn ----+   +------------+   +---------+--------+   +-----------+   +----------+
- vcm_p ---+---| track_hold |---| preamp           |---| latch     |---| sr_latch |--- q, qb
+ vcm_p ---+---| track_hold |---| preamp  xp, xn   |---| latch     |---| sr_latch |--- q, qb
  vcm_n ---+   | MIM, dummy | hp| M1 -> x -> M2 -> |op | StrongARM |sb +----------+
  trim_en -----|            | hn| Mf: out -> x     |on |           |rb
               +-----+------+   +---------+--------+   +-----+-----+
  clk ---- clock_gen: track, track_b -----+  latch_clk ------+
- ibias -- bias: vtail, vload, vsink, vcg, vdac (constant-gm reference for the input pair)
+ ibias -- bias: vtail, vload, vcg, vdac (constant-gm reference for the input pair)
  trim_sar (logic): clk, q -> code[5:0], trim_en, done
 ```
 
-The circuits are SPICE subcircuits under `cells/`, one block a file, with `cells/comparator.spice` wiring them together. The testbenches are plain ngspice decks under `benches/`, and the trim search is `rtl/trim_sar.sv`.
+The circuits are SPICE subcircuits under `cells/`, one block a file, with `cells/comparator.spice` wiring them together. preamp, latch and trim_dac also have a Magic Tcl script under `layout/`, which places the kit's generated devices and wires them (`make layout` writes the GDS into `build/layout/`). track_hold, sr_latch, clock_gen and bias stay schematic. The testbenches are plain ngspice decks under `benches/`, and the trim search is `rtl/trim_sar.sv`.
+
+The trim DAC injects its current at the preamplifier's summing nodes (xp, xn). The specification places it at the preamplifier output. At DC the two are the same place, since a current into an output flows on through M2 into the summing node. With the drawn DAC on the outputs, its source nodes swung with the output after a full-scale input and every ±2 mV decision at codes 0 and 63 failed at ss_hot and ff_hot (`doc/notes/dac_on_the_outputs.rst`).
 
 ## Ports
 
@@ -35,25 +37,25 @@ The decision is valid once the supply has been at its final value for 50 ns.
 
 ## Results
 
-Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the offset rows, over 12 fixed-seed mismatch samples at tt. Every figure is from the schematic (no layout is drawn yet), copied from `spec/table.md` of `bash .ci/run` on commit 1e8d2a1 in a clean clone with an empty HOME, whose last signoff line was SIGNOFF OPEN. The noise figure is an estimate from three .noise runs, because ngspice has no periodic noise analysis.
+Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the offset rows, over 12 fixed-seed mismatch samples at tt. preamp, latch and trim_dac are simulated from their extracted layouts (capacitance only) and track_hold, sr_latch, clock_gen and bias from their schematics, which is why signoff reports every row as met on the schematic. The figures are copied from the spec table of `bash .ci/run` on commit 061576c in a clean clone with an empty HOME, whose last signoff line for the comparator was SIGNOFF OPEN. The noise figure is an estimate from three .noise runs, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | decisions_typical | 0 errors | 0 | tt | met |
 | decisions | 0 errors | 0 | all corners | met |
-| output_settled | at least 0 ps | 2845 ps | ss_cold | met |
-| power | at most 1.5 mW | 0.628 mW | tt | met |
+| output_settled | at least 0 ps | 2850 ps | ss_cold | met |
+| power | at most 1.5 mW | 0.929 mW | tt | met |
 | decisions_250 (stretch) | 0 errors | 0 | tt | met |
-| trim_range_up | at least 20 mV | 22.0 mV | ff_hot | met |
-| trim_range_down | at least 20 mV | 22.9 mV | ff_hot | met |
-| offset_trimmed | at most 1 mV | 0.84 mV | tt, sample 1 | met |
-| offset_trimmed_held | at most 3 mV | 1.46 mV | tt, sample 8 | met |
-| offset_untrimmed_sigma (stretch) | at most 5 mV | 4.33 mV | tt, 12 samples | met |
-| preamp_gain | at least 9 dB | 9.22 dB | ss_cold | met |
-| preamp_bandwidth | at least 400 MHz | 498 MHz | ss_hot | met |
+| trim_range_up | at least 20 mV | 26.2 mV | ff_cold | met |
+| trim_range_down | at least 20 mV | 27.0 mV | ff_cold | met |
+| offset_trimmed | at most 1 mV | 0.68 mV | tt, sample 2 | met |
+| offset_trimmed_held | at most 3 mV | 1.66 mV | tt, sample 3 | met |
+| offset_untrimmed_sigma (stretch) | at most 5 mV | 6.03 mV | tt, 12 samples | missed, stretch |
+| preamp_gain | at least 9 dB | 10.59 dB | ss_cold | met |
+| preamp_bandwidth | at least 400 MHz | 549 MHz | ss_hot | met |
 | preamp_peaking | at most 1 dB | 0 dB | all corners | met |
-| preamp_phase_margin | at least 45 deg | 89.3 deg | ss_cold | met |
-| noise (estimate) | at most 0.6 mV rms | 0.544 mV | ss_cold and ss_hot at 125 C | met |
+| preamp_phase_margin | at least 45 deg | 79.0 deg | ss_cold | met |
+| noise (estimate) | at most 0.6 mV rms | 0.429 mV | ss_cold and ss_hot at 125 C | met |
 | startup | 0 errors | 0 | all corners | met |
 | model_delay | at most 15 % | | | not built |
 | logic_bench, logic_reset | 0 | | | not built |
@@ -61,13 +63,36 @@ Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff
 | decisions_code0 (own) | 0 errors | 0 | all corners | met |
 | decisions_code63 (own) | 0 errors | 0 | all corners | met |
 | startup_forced (own) | 0 errors | 0 | all corners | met |
-| startup_forced_time (own) | at most 100 ns | 34.4 ns | ss_cold | met |
+| startup_forced_time (own) | at most 100 ns | 25.7 ns | ss_cold | met |
+| preamp_gain_mismatch (own) | at least 9 dB | 10.23 dB | ss_cold, sample 6 | met |
 
-At tt the preamplifier gain is 10.3 dB, its bandwidth 890 MHz and its phase margin 95.2 degrees. The trim range is +29.6 mV and -30.3 mV with a step of 0.95 mV, and the trip point at code 32 is +0.59 mV. The noise estimate at tt and 125 C is 0.24 mV sampled, 0.41 mV preamplifier and 0.20 mV latch, 0.52 mV in all. The trim search left 0.02 to 0.84 mV after trim over the 12 samples, with codes 26 to 39 and one or two split votes in every search. The smallest preamplifier output in the right direction at the latch instant on the ±2 mV decisions is 5.4 mV at tt, but at ss_hot and codes 0 and 63 it is -0.4 mV, so those decisions are made during the latch's integration with little margin. Both planted faults (Mf's gate on the wrong output, and the MSB source drawn at 16 units) were caught. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+The design targets for the extracted core are tighter than the limits and hold at every corner:
+
+| Target | Figure | Where |
+|---|---|---|
+| Gain at least 9.5 dB, also over the mismatch samples | 10.59 dB, 10.23 dB over 12 samples | ss_cold |
+| Bandwidth at least 460 MHz | 549 MHz | ss_hot |
+| Noise at most 0.55 mV | 0.429 mV | ss_cold and ss_hot at 125 C |
+| Trim range at least 22 mV | 26.2 mV | ff_cold |
+| Residue of every ±2 mV decision at least +1 mV, codes 0, 32 and 63 | 3.41 mV | ss_cold, codes 0 and 63 |
+
+The figures below come from the testbench logs of the same run unless stated. At tt the preamplifier gain is 11.7 dB, its bandwidth 736 MHz and its phase margin 79.3 degrees. The trim range is +33.6 mV and -34.6 mV with a step of 1.08 mV, and the trip point at code 32 is +0.57 mV. The step moves +3.7 % from -40 to 125 C at tt (scratch run). The noise estimate at tt and 125 C is 0.20 mV sampled, 0.32 mV preamplifier and 0.16 mV latch, 0.41 mV in all, at code 0. The trim search left 0.02 to 0.68 mV after trim over the 12 samples, with codes 24 to 42 and one or two split votes in every search. The untrimmed offset of these 12 samples has a sigma of 6.03 mV, over the 5 mV of the stretch row, which is printed as missed and gates nothing. The 100-seed run of `make offset-statistics` gives 5.86 mV (`doc/crossings.rst`), also over the stretch limit, and the narrowest trim range, 26.2 mV, covers 4.5 times that sigma either way. The residue (the preamplifier output at the latch instant less its output at the trip point, signed toward the right decision) is at least 6.56 mV at code 32 and 3.41 mV at codes 0 and 63. Both planted circuit faults (the Mf gate ports joined to the opposite outputs, and the MSB source drawn at 16 units in the layout) were caught. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+### Drawn blocks
+
+Each drawn block has a configuration of kind analog: DRC in both the kit's KLayout deck and Magic's full rules, LVS against its schematic, capacitance extraction, and one row measured on the block alone at tt, ss_hot and ff_cold. Figures from the same CI run:
+
+| Block | Area | Wiring | Row | Limit | Worst |
+|---|---|---|---|---|---|
+| preamp | 1422 µm² | 307 fF | preamp_block_gain | at least 9 dB | 11.70 dB (tt) |
+| latch | 157 µm² | 43 fF | latch_delay (2 mV) | at most 1.0 ns | 0.789 ns (ss_hot) |
+| trim_dac | 2037 µm² | 494 fF | dac_step_error | at most 0.5 LSB | 0.011 LSB (ss_hot) |
+
+The input pair of the preamplifier and the latch's input pair are common-centroid with shorted dummies at both ends, and the DAC's unit sources sit about a common centre inside a ring of dummies. The planted layout fault, a dummy gate of the preamplifier's input pair tied to inp, fails the preamp's LVS. Pictures of the three layouts are in `doc/plots/` (`make plots`).
 
 ## Use
 
-The project needs the `signoff` command, ngspice 45 with d_cosim, Icarus Verilog, GNU make and Python 3 with pytest. `signoff` judges what the project builds. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command, ngspice 45 with d_cosim, Icarus Verilog, Magic, Yosys with read_slang, GNU make and Python 3 with pytest, and the SKY130 kit under PDK_ROOT. `signoff` judges what the project builds. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Set up the tools and run everything that CI runs:
 
@@ -81,11 +106,19 @@ Run the tests (the unit tests of the measurement code, then `signoff run` on eve
 
     make test
 
+Runs outside CI, with where their results go:
+
+    make margins             saturation margins of M1, M2 and Mf on the schematic, five corners (printed)
+    make crossings           each block's shortest testbench at the crossings of the ranges (doc/crossings.rst)
+    make offset-statistics   untrimmed offset over 100 mismatch seeds at tt (doc/crossings.rst)
+    make plots               layout pictures in doc/plots/
+
 ## Run time
 
-A cycle of the whole chain costs about 0.57 s of one core at tt (trim_range: 94 cycles in 54 s, measured on the first cut). The trim testbench took about 226 cycles and 87 s a mismatch sample on an earlier cut of the chain. The whole of `.ci/run` on commit 1e8d2a1 took 6 min 17 s on 8 cores (39 core minutes), of which the specification rows took 270 s and the two planted faults 103 s.
+A cycle of the whole chain with the extracted core costs about 2.0 s of one core at tt (trim_range: 94 cycles in 186 s, measured with seven other simulations running), against 0.57 s on the first cut's schematics. The trim testbench takes about 230 cycles a mismatch sample. The whole of `.ci/run` on commit 061576c took 24 min 5 s on 8 cores (153 core minutes), of which the comparator's specification rows took 1073 s and its two planted faults 341 s.
 
 ## Documents
 
 - `doc/design_review.rst` keeps the findings of the design review and the runs that cover them.
 - `doc/notes/` keeps a short note on each design failure met, with its cause and fix.
+- `doc/crossings.rst` keeps the runs at the crossings of the ranges and the offset statistics.
