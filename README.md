@@ -37,7 +37,7 @@ The decision is valid once the supply has been at its final value for 50 ns.
 
 ## Results
 
-Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the offset rows, over 12 fixed-seed mismatch samples at tt. preamp, latch and trim_dac are simulated from their extracted layouts (capacitance only) and track_hold, sr_latch, clock_gen and bias from their schematics, which is why signoff reports every row as met on the schematic. The figures are copied from the spec table of `bash .ci/run` on commit 061576c in a clean clone with an empty HOME, whose last signoff line for the comparator was SIGNOFF OPEN. The noise figure is an estimate from three .noise runs, because ngspice has no periodic noise analysis.
+Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the offset rows, over 12 fixed-seed mismatch samples at tt. preamp, latch and trim_dac are simulated from their extracted layouts (capacitance only) and track_hold, sr_latch, clock_gen and bias from their schematics, which is why signoff reports every row as met on the schematic. The figures are copied from the spec table of `bash .ci/run` on commit 061576c in a clean clone with an empty HOME, whose last signoff line for the comparator was SIGNOFF OPEN. The run on commit fa75acb, which changed only documents, the pending list and the sweep script, gave the same table. The noise figure is an estimate from three .noise runs, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -115,7 +115,7 @@ Runs outside CI, with where their results go:
 
 ## Run time
 
-A cycle of the whole chain with the extracted core costs about 2.0 s of one core at tt (trim_range: 94 cycles in 186 s, measured with seven other simulations running), against 0.57 s on the first cut's schematics. The trim testbench takes about 230 cycles a mismatch sample. The whole of `.ci/run` on commit 061576c took 24 min 5 s on 8 cores (153 core minutes), of which the comparator's specification rows took 1073 s and its two planted faults 341 s.
+A cycle of the whole chain with the extracted core costs about 2.0 s of one core at tt (trim_range: 94 cycles in 186 s, measured with seven other simulations running), against 0.57 s on the first cut's schematics. The trim testbench takes about 230 cycles a mismatch sample. The whole of `.ci/run` on commit fa75acb took 21 min 39 s on 8 cores (139 core minutes), of which the comparator's specification rows took 951 s and its two planted faults 318 s. On commit 061576c it took 24 min 5 s, with other simulations sharing the machine.
 
 ## Documents
 
