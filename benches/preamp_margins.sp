@@ -14,77 +14,19 @@ xc2 vcm vcm op2 on2 op2 on2 hi hi hi hi hi hi vdd 0 loaded_preamp
 set num_threads=1
 op
 
-let m = 1000*(abs(@m.xc0.xp.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc0.xp.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "code 0 xm1p:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc0.xp.xm1n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc0.xp.xm1n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "code 0 xm1n:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc0.xp.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc0.xp.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "code 0 xm2p:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc0.xp.xm2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc0.xp.xm2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "code 0 xm2n:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc0.xp.xmfp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc0.xp.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "code 0 xmfp:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc0.xp.xmfn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc0.xp.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "code 0 xmfn:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc1.xp.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc1.xp.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "code 32 xm1p:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc1.xp.xm1n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc1.xp.xm1n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "code 32 xm1n:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc1.xp.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc1.xp.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "code 32 xm2p:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc1.xp.xm2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc1.xp.xm2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "code 32 xm2n:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc1.xp.xmfp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc1.xp.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "code 32 xmfp:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc1.xp.xmfn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc1.xp.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "code 32 xmfn:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc2.xp.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc2.xp.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "code 63 xm1p:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc2.xp.xm1n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc2.xp.xm1n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "code 63 xm1n:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc2.xp.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc2.xp.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "code 63 xm2p:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc2.xp.xm2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc2.xp.xm2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "code 63 xm2n:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc2.xp.xmfp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc2.xp.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "code 63 xmfp:"
-echo "vds_margin_mv = $&m"
-
-let m = 1000*(abs(@m.xc2.xp.xmfn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc2.xp.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "code 63 xmfn:"
-echo "vds_margin_mv = $&m"
-
+* one instance a code: xc0 at code 0, xc1 at 32, xc2 at 63
+foreach copy 0 1 2
+  let code = 32*$copy - floor($copy/2)
+  foreach device xm1p xm1n
+    let m = 1000*(abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    echo "code $&code $device:"
+    echo "vds_margin_mv = $&m"
+  end
+  foreach device xm2p xm2n xmfp xmfn
+    let m = 1000*(abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+    echo "code $&code $device:"
+    echo "vds_margin_mv = $&m"
+  end
+end
 .endc
 .end
