@@ -25,8 +25,8 @@ XMD vxr vxr vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.
 * current out of na, so MA carries 2 I. MCB is four times MCD, which holds the drain of MB one reference
 * drop below na and gives MB the drain-source voltage of MA.
 * the pair sets I through about 50 mV of gate voltage difference, so its threshold mismatch moves the
-* tail directly. the pair and the nmos mirrors are sized for a current sigma of about 2 %, which is why
-* the reference runs at a quarter of the tail current and not at a tenth of it.
+* tail directly. the reference runs at a quarter of the tail current, not a tenth, so that the pair and
+* the nmos mirrors are large enough for a gain sigma of about 0.23 dB at ss_cold.
 XMA na na vdd vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=20 ad=29 as=29 pd=205.8 ps=205.8 ; an M1 replica at 2 I
 XMB nbx na nr nr sky130_fd_pr__pfet_01v8_lvt W=400 L=0.35 nf=40 ad=58 as=58 pd=411.6 ps=411.6 ; twice MA at I, own well
 XRB vdd nr vss sky130_fd_pr__res_high_po W=0.69 L=4.5 ; gm1 near 0.95 mS at tt
