@@ -58,13 +58,18 @@ Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff
 | noise (estimate) | at most 0.6 mV rms | 0.429 mV | ss_cold and ss_hot at 125 C | met |
 | startup | 0 errors | 0 | all corners | met |
 | model_delay | at most 15 % | | | not built |
-| logic_bench, logic_reset | 0 | | | not built |
-| logic_route, logic_setup_slack, logic_hold_slack | 0, at least 0 ns | | | not built |
+| logic_bench | 0 failures | 0 | RTL | met |
+| logic_reset | 0 outputs | 0 | RTL | met |
+| logic_route | 0 violations | 0 | routed | met |
+| logic_setup_slack | at least 0 ns | 0.132 ns | slow | met |
+| logic_hold_slack | at least 0 ns | 0.091 ns | fast | met |
 | decisions_code0 (own) | 0 errors | 0 | all corners | met |
 | decisions_code63 (own) | 0 errors | 0 | all corners | met |
 | startup_forced (own) | 0 errors | 0 | all corners | met |
 | startup_forced_time (own) | at most 100 ns | 25.7 ns | ss_cold | met |
 | preamp_gain_mismatch (own) | at least 9 dB | 10.23 dB | ss_cold, sample 6 | met |
+
+The five logic rows come from `signoff sim` of the logic and flow benches alone, not from the CI run.
 
 The design targets for the extracted core are tighter than the limits and hold at every corner:
 
@@ -90,9 +95,35 @@ Each drawn block has a configuration of kind analog: DRC in both the kit's KLayo
 
 The input pair of the preamplifier and the latch's input pair are common-centroid with shorted dummies at both ends, and the DAC's unit sources sit about a common centre inside a ring of dummies. The planted layout fault, a dummy gate of the preamplifier's input pair tied to inp, fails the preamp's LVS. Pictures of the three layouts are in `doc/plots/` (`make plots`).
 
+### Trim search logic
+
+The logic bench runs two testbenches of trim_sar in Icarus. The search testbench places trim_sar around comparator_model with the tt figures in `benches/logic/model_tt.svh` (step 1.08 mV, noise 0.43 mV rms, preamplifier gain 3.4), and checks every search as well as its result. done must rise exactly 108 cycles after start, trim_en must be high until then and low afterwards, and the code must hold through a later start. The offset is the trip point at code 32, so a positive offset needs a lower code.
+
+| Case | Check |
+|---|---|
+| Offsets of -30 to +30 mV in 0.75 mV steps, noise off | The rounded code exactly, residual at most half a step |
+| The same offsets, noise on (fixed seed) | Within one code of the rounded code, residual at most half a step plus 0.43 mV |
+| +40 and -40 mV | Codes 0 and 63 |
+| Offsets of ±0.95 step, as an input offset and as the model's trip32 | Codes 31 and 33, residual within half a step |
+| The 12 samples of the transistor trim bench at tt on commit fa75acb (`tests/cases/trim_recorded_tt.csv`) | Within one code of the transistor's code, with noise off and on |
+| q driven with exactly 8, 9, 0 or 16 positive votes of 16 for each bit, the settle reads at the opposite level | Each trial code in turn, a bit kept on 9 votes and cleared on 8 |
+
+The run makes 54,730 checks and none fails. The model ends on the transistor's code in 8 of the 12 recorded samples with noise off, one code higher in samples 1, 9 and 11 and one lower in sample 7. With noise on, sample 7 also matches. The planted fault that keeps a bit on 8 votes fails 17 checks, all in the cases that drive q directly, since with noise a tied vote is rare.
+
+The reset test starts with the clock running and every register and q unknown, asserts rst_n, and inspects code, trim_en and done at each clock edge and each output change from 1 ps after reset is asserted. It then releases reset with q still unknown, runs a search to done, and asserts reset again in the middle of a search. None of the 378 inspections found an unknown output.
+
+The flow bench runs the kit's OpenROAD flow (`flow/trim_sar/`) on trim_sar for sky130hd at a 4 ns clock through detailed routing, on 2 cores, with the slow and fast corners repaired together. It then times the routed design in OpenROAD with one corner loaded at a time, a 5 % derate early and late, and the flow's own OpenRCX parasitics, which the platform extracts at its one nominal corner. The input delays are 20 % of the period on rst_n and start and 50 % on q, whose clock-to-q is budgeted at 2.0 ns at ss and 125 C, and the outputs have 20 %.
+
+| Figure | Slow (ss, 100 C, 1.60 V) | Fast (ff, -40 C, 1.95 V) |
+|---|---|---|
+| Setup slack | 0.132 ns | 1.364 ns |
+| Hold slack | 0.478 ns | 0.091 ns |
+
+The detailed router ends with no violation. The routed block holds 148 cells, 23 of them registers, on a 60 µm square, and the worst setup path runs from q to code[5], so q may arrive up to 2.13 ns after the edge. At ss_cold the decide bench finds q settled to within 10 % of the supply 2.15 ns after the edge with a 20 fF load, a figure that is not directly comparable with the 50 % point timed here.
+
 ## Use
 
-The project needs the `signoff` command, ngspice 45 with d_cosim, Icarus Verilog, Magic, Yosys with read_slang, GNU make and Python 3 with pytest, and the SKY130 kit under PDK_ROOT. `signoff` judges what the project builds. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command, ngspice 45 with d_cosim, Icarus Verilog, Magic, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts at FLOW_HOME, GNU make and Python 3 with pytest, and the SKY130 kit under PDK_ROOT. `signoff` judges what the project builds. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Set up the tools and run everything that CI runs:
 
@@ -115,7 +146,7 @@ Runs outside CI, with where their results go:
 
 ## Run time
 
-A cycle of the whole chain with the extracted core costs about 2.0 s of one core at tt (trim_range: 94 cycles in 186 s, measured with seven other simulations running), against 0.57 s on the first cut's schematics. The trim testbench takes about 230 cycles a mismatch sample. The whole of `.ci/run` on commit fa75acb took 21 min 39 s on 8 cores (139 core minutes), of which the comparator's specification rows took 951 s and its two planted faults 318 s. On commit 061576c it took 24 min 5 s, with other simulations sharing the machine.
+A cycle of the whole chain with the extracted core costs about 2.0 s of one core at tt (trim_range: 94 cycles in 186 s, measured with seven other simulations running), against 0.57 s on the first cut's schematics. The trim testbench takes about 230 cycles a mismatch sample. The logic bench takes about 2 s, and the flow bench about 2 min on 2 cores (110 s of flow). The whole of `.ci/run` on commit fa75acb took 21 min 39 s on 8 cores (139 core minutes), of which the comparator's specification rows took 951 s and its two planted faults 318 s. On commit 061576c it took 24 min 5 s, with other simulations sharing the machine.
 
 ## Documents
 
