@@ -186,15 +186,14 @@ module trim_sar_tb;
     end
   endtask
 
-  task automatic check_quiet(input string name, input int unit, input real trip32_mv, input bit in_range);
+  task automatic check_quiet(input string name, input int unit, input real trip32_mv);
     int expected;
     expected = rounded_code(trip32_mv);
     check(code[unit] == expected || (on_level(trip32_mv) && distance(code[unit], expected) == 1),
           $sformatf("%s: %+.4f mV ends at code %0d, expected %0d", name, trip32_mv, code[unit], expected));
-    if (in_range)
-      check(magnitude(residual(trip32_mv, code[unit])) <= 0.5 * TT_STEP_MV + 1e-9,
-            $sformatf("%s: %+.4f mV leaves %+.4f mV, more than half a step", name, trip32_mv,
-                      residual(trip32_mv, code[unit])));
+    check(magnitude(residual(trip32_mv, code[unit])) <= 0.5 * TT_STEP_MV + 1e-9,
+          $sformatf("%s: %+.4f mV leaves %+.4f mV, more than half a step", name, trip32_mv,
+                    residual(trip32_mv, code[unit])));
   endtask
 
   // With noise on, the code may land one step off where the input sits near a
@@ -216,7 +215,7 @@ module trim_sar_tb;
     for (int i = 0; i <= steps; i++) begin
       offset_mv = -RANGE_MV + i * SWEEP_STEP_MV;
       search("sweep");
-      check_quiet("sweep", QUIET, offset_mv, 1'b1);
+      check_quiet("sweep", QUIET, offset_mv);
       check_noisy("sweep", offset_mv);
     end
 
@@ -233,16 +232,16 @@ module trim_sar_tb;
   task automatic near_step;
     offset_mv = R1_MV;
     search("0.95 step");
-    check_quiet("0.95 step", QUIET, R1_MV, 1'b1);
+    check_quiet("0.95 step", QUIET, R1_MV);
     check_noisy("0.95 step", R1_MV);
-    check_quiet("0.95 step trip32", TRIP_UP, R1_MV, 1'b1);
-    check_quiet("-0.95 step trip32", TRIP_DOWN, -R1_MV, 1'b1);
+    check_quiet("0.95 step trip32", TRIP_UP, R1_MV);
+    check_quiet("-0.95 step trip32", TRIP_DOWN, -R1_MV);
     check(code[TRIP_UP] == 31 && code[TRIP_DOWN] == 33,
           $sformatf("trip points of +-0.95 step end at codes %0d and %0d, expected 31 and 33", code[TRIP_UP], code[TRIP_DOWN]));
 
     offset_mv = -R1_MV;
     search("-0.95 step");
-    check_quiet("-0.95 step", QUIET, -R1_MV, 1'b1);
+    check_quiet("-0.95 step", QUIET, -R1_MV);
     check_noisy("-0.95 step", -R1_MV);
     check(code[QUIET] == 33, $sformatf("-0.95 step ends at code %0d, expected 33", code[QUIET]));
   endtask
