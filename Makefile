@@ -4,8 +4,10 @@ BENCH ?= decide
 CORNER ?= tt
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TRIP_CODES := 0,4,8,12,16,20,24,28,31,32,33,36,40,44,48,52,56,60,63
 
-.PHONY: all build rtl layout test unit signoff sim pending margins crossings offset-statistics plots clean
+.PHONY: all build rtl layout test unit signoff sim pending margins crossings offset-statistics plots plot-layouts \
+	plot-preamp plot-trip plot-delay clean
 
 all: build
 
@@ -57,9 +59,25 @@ crossings: build
 offset-statistics: build
 	$(PYTHON) sweeps/record.py offset
 
-# layout pictures for the documents, drawn by KLayout's Python module
-plots: layout
+# the PNGs in doc/plots/ are generated here, so change their scripts and never the PNGs
+plots: plot-layouts plot-preamp plot-trip plot-delay
+
+# layout pictures, drawn by KLayout's Python module
+plot-layouts: layout
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) doc/plots/layout_png.py build/layout/$$cell.gds || exit 1; done
+
+plot-preamp: layout
+	signoff sim sweeps/plots.toml preamp_response --corner tt -j 1 --out build/plots/preamp_response
+	$(PYTHON) doc/plots/preamp_response.py build/plots/preamp_response
+
+# one code a run, three at a time
+plot-trip: layout
+	signoff sim sweeps/plots.toml trip_code --corner tt --at code=$(TRIP_CODES) -j 3 --out build/plots/trip_code
+	$(PYTHON) doc/plots/trip_code.py build/plots/trip_code
+
+plot-delay: layout
+	signoff sim signoff/comparator.toml model --corner tt -j 3 --out build/plots/model
+	$(PYTHON) doc/plots/delay_overdrive.py build/plots/model
 
 clean:
 	rm -rf build spec

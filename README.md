@@ -111,7 +111,8 @@ Runs outside CI, with where their results go:
     make margins             saturation margins of M1, M2 and Mf on the schematic, five corners (printed)
     make crossings           each block's shortest testbench at the crossings of the ranges (doc/crossings.rst)
     make offset-statistics   untrimmed offset over 100 mismatch seeds at tt (doc/crossings.rst)
-    make plots               layout pictures in doc/plots/
+    make plots               layout pictures, and the preamplifier response, trip point against code and delay
+                             against overdrive at tt (doc/plots/, the delay once the model testbench exists)
 
 ## Run time
 
