@@ -5,7 +5,7 @@ CORNER ?= tt
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build rtl layout test unit signoff sim pending margins crossings offset-statistics plots clean
+.PHONY: all build rtl layout test unit signoff sim pending margins crossings offset-statistics trim-statistics plots clean
 
 all: build
 
@@ -56,6 +56,11 @@ crossings: build
 
 offset-statistics: build
 	$(PYTHON) sweeps/record.py offset
+
+# outside CI: the model bench at tt, then trim_sar around the model over 1,000 seeded offsets
+# (doc/trim_statistics_results.rst)
+trim-statistics: build
+	$(PYTHON) sweeps/trim_statistics.py
 
 # layout pictures for the documents, drawn by KLayout's Python module
 plots: layout

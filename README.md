@@ -111,6 +111,7 @@ Runs outside CI, with where their results go:
     make margins             saturation margins of M1, M2 and Mf on the schematic, five corners (printed)
     make crossings           each block's shortest testbench at the crossings of the ranges (doc/crossings.rst)
     make offset-statistics   untrimmed offset over 100 mismatch seeds at tt (doc/crossings.rst)
+    make trim-statistics     offset after the trim search over 1,000 seeded offsets, on the model (doc/trim_statistics_results.rst)
     make plots               layout pictures in doc/plots/
 
 ## Run time
