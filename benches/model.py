@@ -54,6 +54,12 @@ def run_ngspice(name, text, minutes):
     return output
 
 
+def initial_state(vdd):
+    # A single decision is read after the operating point, where the sr_latch sits halfway. A decision
+    # too close to the trip point to resolve before the latch resets would leave q there, so q starts low.
+    return f".ic v(q)=0 v(qb)={vdd:g}"
+
+
 def deck(title, header, cells, *parts):
     return "\n".join([title, f".include {header}", f".include {cells}", *parts, ".end", ""])
 
@@ -181,8 +187,8 @@ def noise_deck(root, header, cells):
 
 
 def latch_sequence():
-    # a decision at each magnitude with either sign, so q changes on every edge after the first
-    values = [0.0]
+    # a decision at each magnitude with either sign, after a low one, so q changes on every edge
+    values = [-1e-3 * max(LATCH_INPUTS_MV)]
     for magnitude in LATCH_INPUTS_MV:
         values += [1e-3 * magnitude, -1e-3 * magnitude]
     return values
@@ -225,6 +231,7 @@ def latch_deck(header, cells, common, resistance, capacitance, vdd, offset=None)
         f"cln linn 0 {2 * capacitance:.6g}",
         "xlatch linp linn latch_clk sb rb vdd 0 latch",
         "xsr sb rb q qb vdd 0 sr_latch",
+        initial_state(vdd),
         "",
         "* wire loads of the top cell and the output loads",
         "ctrack track 0 6f", "ctrack_b track_b 0 6f", "clatch_clk latch_clk 0 4f",
@@ -371,6 +378,7 @@ def main():
     # trip points and step
     output = run_ngspice("trip", deck("* model trip points at codes 32, 31, 0 and 63", header, cells, top,
                                       f".param period_ns={PERIOD_NS:g}", "vseq seq_src 0 0", chain,
+                                      initial_state(vdd),
                                       trip_control(vdd)), 12)
     trips = trip_points(output, vdd)
     step_mv = (trips[63] - trips[0]) / 63

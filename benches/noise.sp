@@ -101,7 +101,13 @@ let cmo = (v(xlatch4.out_s) + v(xlatch4.out_r))/2
 let vhalf = v(vdd)[0]/2
 let vend = v(vdd)[0] - vtp
 meas tran tclk when v(t_clk)=$&vhalf rise=1
-meas tran tend when cmo=$&vend fall=1
+* at ss and -40 C the pair regenerates before the common mode falls by |vtp|, so the lower node is timed there
+let lower = cmo - abs(v(xlatch4.out_s) - v(xlatch4.out_r))/2
+if vecmin(cmo) lt vend
+  meas tran tend when cmo=$&vend fall=1
+else
+  meas tran tend when lower=$&vend fall=1
+end
 let tint_ps = (tend - tclk)*1e12
 noise v(l_o) vlid lin 1 1e9 1e9
 let density = inoise_spectrum
