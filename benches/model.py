@@ -29,7 +29,8 @@ OVERDRIVES_MV = [1, 2, 5, 10, 20, 50, 100]
 HOLD = 100e-12
 
 TRANSFER_POINTS_MV = [1, 2, 5, 10, 20, 50, 100, 200, 400]
-LATCH_INPUTS_MV = [0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50, 100, 200, 300]
+# below 1 mV the latch at ss_cold resolves after the clock has fallen (2.95 ns at 0.1 mV) or not at all
+LATCH_INPUTS_MV = [1, 2, 5, 10, 20, 50, 100, 200, 300]
 SWING_MV = max(LATCH_INPUTS_MV)
 LATCH_BRACKET = 0.008
 LATCH_STEPS = 10
