@@ -35,9 +35,31 @@ The trim DAC injects its current at the preamplifier's summing nodes (xp, xn). T
 
 The decision is valid once the supply has been at its final value for 50 ns.
 
+## Behavioural model
+
+`rtl/comparator_model.sv` is a real-number SystemVerilog model with the macro's ports, for the trim logic's testbenches. At each rising clk edge it takes vinp - vinn (vcm_p - vcm_n while trim_en is high), subtracts the trip point TRIP32_MV + (code - 32) × STEP_MV, which is half a step lower while trim_en is high, adds Gaussian noise of NOISE_MV rms, limits the result to PREAMP_LIMIT_MV × tanh(PREAMP_GAIN × v / PREAMP_LIMIT_MV), and drives q and qb after T0_NS + TAU_NS × ln(SWING_MV / |v_latch|), at most T_META_NS. With a supply below 1.5 V, ibias below 5 µA, or trim or trim_en unknown, q and qb become unknown.
+
+The model testbench (`benches/model.py`) measures every parameter at the corner it runs at, on the extracted core. The trip points come from bisections of the chain at codes 32, 31, 0 and 63, and the transfer from operating points of the loaded preamplifier at code 32 (±1 to ±400 mV), fitted on the logarithm of the output. t0 and τ are fitted to the clock-to-q of clock_gen, latch and sr_latch with the 20 fF loads, at latch inputs of ±1 to ±300 mV about the latch's own trip point, driven through the preamplifier's differential output resistance and capacitance. T_META_NS is the fitted delay at the latch's input-referred noise (the latch part of the noise estimate times the preamplifier gain), below which noise decides, and never more than the clock's high time of 2.5 ns. The testbench then compares the model in Icarus, with NOISE_MV at 0, with the whole chain at overdrives of ±1 to ±100 mV, each after a full-scale input of the other sign, and writes the delays to `delays.csv` in its run folder.
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| TRIP32_MV | +0.61 | +0.80 | +0.80 | +0.33 | +0.42 |
+| STEP_MV | 1.081 | 1.309 | 1.299 | 0.846 | 0.882 |
+| NOISE_MV, at the corner's temperature | 0.383 | 0.359 | 0.429 | 0.330 | 0.384 |
+| PREAMP_GAIN | 3.86 | 3.39 | 4.01 | 3.98 | 4.90 |
+| PREAMP_LIMIT_MV | 541 | 382 | 667 | 478 | 1124 |
+| T0_NS | 0.952 | 1.331 | 1.353 | 0.696 | 0.754 |
+| TAU_NS | 0.0516 | 0.179 | 0.0624 | 0.0444 | 0.0289 |
+| SWING_MV | 300 | 300 | 300 | 300 | 300 |
+| T_META_NS | 1.283 | 2.5 | 1.736 | 0.987 | 0.926 |
+| Carry step, code 31 to 32 (mV) | 1.08 | 1.33 | 1.33 | 0.80 | 0.89 |
+| Largest delay error (%) | 6.43 | 7.15 | 4.87 | 6.78 | 4.98 |
+
+Most of the delay error comes from q rising about 75 ps later than q falling (tt), which the model's single t0 splits. Over 1,000 untrimmed offsets drawn with the 100-seed sigma of 5.86 mV, trim_sar around the model at tt left between -0.81 and +0.78 mV after trim, with a sigma of 0.35 mV (`make trim-statistics`, `doc/trim_statistics_results.rst`). The model trims in equal steps, so these figures leave out the carry error and the drift of the step.
+
 ## Results
 
-Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the offset rows, over 12 fixed-seed mismatch samples at tt. preamp, latch and trim_dac are simulated from their extracted layouts (capacitance only) and track_hold, sr_latch, clock_gen and bias from their schematics, which is why signoff reports every row as met on the schematic. The figures are copied from the spec table of `bash .ci/run` on commit 061576c in a clean clone with an empty HOME, whose last signoff line for the comparator was SIGNOFF OPEN. The run on commit fa75acb, which changed only documents, the pending list and the sweep script, gave the same table. The noise figure is an estimate from three .noise runs, because ngspice has no periodic noise analysis.
+Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the offset rows, over 12 fixed-seed mismatch samples at tt. preamp, latch and trim_dac are simulated from their extracted layouts (capacitance only) and track_hold, sr_latch, clock_gen and bias from their schematics, which is why signoff reports every row as met on the schematic. The figures are copied from the spec table of `bash .ci/run` on commit 061576c in a clean clone with an empty HOME, whose last signoff line for the comparator was SIGNOFF OPEN. The run on commit fa75acb, which changed only documents, the pending list and the sweep script, gave the same table. The noise figure is an estimate from three .noise runs, because ngspice has no periodic noise analysis. The rows model_delay and trim_carry_step are not from that run. They come from `signoff sim signoff/comparator.toml model` at each of the five corners on commit 9fa1bb7.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -57,7 +79,7 @@ Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff
 | preamp_phase_margin | at least 45 deg | 79.0 deg | ss_cold | met |
 | noise (estimate) | at most 0.6 mV rms | 0.429 mV | ss_cold and ss_hot at 125 C | met |
 | startup | 0 errors | 0 | all corners | met |
-| model_delay | at most 15 % | | | not built |
+| model_delay | at most 15 % | 7.15 % | ss_cold, +20 mV | met |
 | logic_bench, logic_reset | 0 | | | not built |
 | logic_route, logic_setup_slack, logic_hold_slack | 0, at least 0 ns | | | not built |
 | decisions_code0 (own) | 0 errors | 0 | all corners | met |
@@ -65,6 +87,7 @@ Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff
 | startup_forced (own) | 0 errors | 0 | all corners | met |
 | startup_forced_time (own) | at most 100 ns | 25.7 ns | ss_cold | met |
 | preamp_gain_mismatch (own) | at least 9 dB | 10.23 dB | ss_cold, sample 6 | met |
+| trim_carry_step (own) | at least 0 mV | 0.80 mV | ff_cold | met |
 
 The design targets for the extracted core are tighter than the limits and hold at every corner:
 
@@ -76,7 +99,7 @@ The design targets for the extracted core are tighter than the limits and hold a
 | Trim range at least 22 mV | 26.2 mV | ff_cold |
 | Residue of every ±2 mV decision at least +1 mV, codes 0, 32 and 63 | 3.41 mV | ss_cold, codes 0 and 63 |
 
-The figures below come from the testbench logs of the same run unless stated. At tt the preamplifier gain is 11.7 dB, its bandwidth 736 MHz and its phase margin 79.3 degrees. The trim range is +33.6 mV and -34.6 mV with a step of 1.08 mV, and the trip point at code 32 is +0.57 mV. The step moves +3.7 % from -40 to 125 C at tt (scratch run). The noise estimate at tt and 125 C is 0.20 mV sampled, 0.32 mV preamplifier and 0.16 mV latch, 0.41 mV in all, at code 0. The trim search left 0.02 to 0.68 mV after trim over the 12 samples, with codes 24 to 42 and one or two split votes in every search. The untrimmed offset of these 12 samples has a sigma of 6.03 mV, over the 5 mV of the stretch row, which is printed as missed and gates nothing. The 100-seed run of `make offset-statistics` gives 5.86 mV (`doc/crossings.rst`), also over the stretch limit, and the narrowest trim range, 26.2 mV, covers 4.5 times that sigma either way. The residue (the preamplifier output at the latch instant less its output at the trip point, signed toward the right decision) is at least 6.56 mV at code 32 and 3.41 mV at codes 0 and 63. Both planted circuit faults (the Mf gate ports joined to the opposite outputs, and the MSB source drawn at 16 units in the layout) were caught. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+The figures below come from the testbench logs of the same run unless stated. At tt the preamplifier gain is 11.7 dB, its bandwidth 736 MHz and its phase margin 79.3 degrees. The trim range is +33.6 mV and -34.6 mV with a step of 1.08 mV, and the trip point at code 32 is +0.57 mV. The step moves +3.7 % from -40 to 125 C at tt (scratch run). The noise estimate at tt and 125 C is 0.20 mV sampled, 0.32 mV preamplifier and 0.16 mV latch, 0.41 mV in all, at code 0. The trim search left 0.02 to 0.68 mV after trim over the 12 samples, with codes 24 to 42 and one or two split votes in every search. The untrimmed offset of these 12 samples has a sigma of 6.03 mV, over the 5 mV of the stretch row, which is printed as missed and gates nothing. The 100-seed run of `make offset-statistics` gives 5.86 mV (`doc/crossings.rst`), also over the stretch limit, and the narrowest trim range, 26.2 mV, covers 4.5 times that sigma either way. The residue (the preamplifier output at the latch instant less its output at the trip point, signed toward the right decision) is at least 6.56 mV at code 32 and 3.41 mV at codes 0 and 63. Both planted circuit faults (the Mf gate ports joined to the opposite outputs, and the MSB source drawn at 16 units in the layout) were caught. With the MSB source at 16 units, the model testbench at tt gave a trip point that falls by 15.95 mV from code 31 to code 32 and a step of 0.80 mV (1.08 mV drawn correctly), so trim_carry_step fails as well. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ### Drawn blocks
 
@@ -116,10 +139,11 @@ Runs outside CI, with where their results go:
 
 ## Run time
 
-A cycle of the whole chain with the extracted core costs about 2.0 s of one core at tt (trim_range: 94 cycles in 186 s, measured with seven other simulations running), against 0.57 s on the first cut's schematics. The trim testbench takes about 230 cycles a mismatch sample. The whole of `.ci/run` on commit fa75acb took 21 min 39 s on 8 cores (139 core minutes), of which the comparator's specification rows took 951 s and its two planted faults 318 s. On commit 061576c it took 24 min 5 s, with other simulations sharing the machine.
+A cycle of the whole chain with the extracted core costs about 2.0 s of one core at tt (trim_range: 94 cycles in 186 s, measured with seven other simulations running), against 0.57 s on the first cut's schematics. The trim testbench takes about 230 cycles a mismatch sample. The model testbench takes 186 to 221 s a corner, its ngspice runs one after another, measured with three other corners running. The whole of `.ci/run` on commit fa75acb took 21 min 39 s on 8 cores (139 core minutes), of which the comparator's specification rows took 951 s and its two planted faults 318 s. On commit 061576c it took 24 min 5 s, with other simulations sharing the machine.
 
 ## Documents
 
 - `doc/design_review.rst` keeps the findings of the design review and the runs that cover them.
 - `doc/notes/` keeps a short note on each design failure met, with its cause and fix.
 - `doc/crossings.rst` keeps the runs at the crossings of the ranges and the offset statistics.
+- `doc/trim_statistics_results.rst` keeps the offset after trim over 1,000 seeded offsets on the model.
