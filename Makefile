@@ -6,7 +6,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TRIP_CODES := 0,4,8,12,16,20,24,28,31,32,33,36,40,44,48,52,56,60,63
 
-.PHONY: all build rtl layout test unit signoff sim pending margins crossings offset-statistics plots plot-layouts \
+.PHONY: all build rtl layout test unit signoff sim pending margins crossings offset-statistics trim-statistics plots plot-layouts \
 	plot-preamp plot-trip plot-delay clean
 
 all: build
@@ -58,6 +58,11 @@ crossings: build
 
 offset-statistics: build
 	$(PYTHON) sweeps/record.py offset
+
+# outside CI: the model bench at tt, then trim_sar around the model over 1,000 seeded offsets
+# (doc/trim_statistics_results.rst)
+trim-statistics: build
+	$(PYTHON) sweeps/trim_statistics.py
 
 # the PNGs in doc/plots/ are generated here, so change their scripts and never the PNGs
 plots: plot-layouts plot-preamp plot-trip plot-delay
