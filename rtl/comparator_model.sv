@@ -1,23 +1,25 @@
 `timescale 1ns / 1ps
 
 module comparator_model #(
+    // defaults are the model bench's figures at tt
+
     // trim, signed as measured at code 32
-    parameter real TRIP32_MV = 0.0,
-    parameter real STEP_MV = 1.08,
+    parameter real TRIP32_MV = 0.61,
+    parameter real STEP_MV = 1.081,
 
     // input-referred rms, sampled plus preamplifier plus latch
-    parameter real NOISE_MV = 0.43,
+    parameter real NOISE_MV = 0.383,
     parameter int  SEED = 1,
 
     // preamplifier transfer, limit * tanh(gain * v / limit)
-    parameter real PREAMP_GAIN = 3.4,
-    parameter real PREAMP_LIMIT_MV = 300.0,
+    parameter real PREAMP_GAIN = 3.861,
+    parameter real PREAMP_LIMIT_MV = 540.6,
 
     // clock to q of clock_gen, latch and sr_latch
-    parameter real T0_NS = 0.9,
-    parameter real TAU_NS = 0.05,
+    parameter real T0_NS = 0.952,
+    parameter real TAU_NS = 0.0516,
     parameter real SWING_MV = 300.0,
-    parameter real T_META_NS = 4.5
+    parameter real T_META_NS = 1.283
 ) (
     input  real        vinp,
     input  real        vinn,

@@ -16,10 +16,25 @@ trim_sar_tb.sv:338: $finish called at 73070000 (1ps)
 
 
 def test_counts_read_from_the_log():
-    assert logic.judge(SEARCH_LOG, "failures", "FAIL:", "checks") == 2
+    assert logic.judge(SEARCH_LOG, "failures", "FAIL:", "checks") == (2, [])
     assert logic.parse_count(SEARCH_LOG, "checks") == 54730
     clean = "events = 378\nunknown_outputs = 0\n"
-    assert logic.judge(clean, "unknown_outputs", "UNKNOWN:", "events") == 0
+    assert logic.judge(clean, "unknown_outputs", "UNKNOWN:", "events") == (0, [])
+
+
+LISTED = "FAIL: sweep: +13.5000 mV leaves -0.5400 mV, more than half a step"
+
+
+def test_listed_miss_is_printed_and_not_counted():
+    listed = logic.read_listed(f"# why it is listed\n\n{LISTED}\n")
+    assert listed == [LISTED]
+    assert logic.judge(SEARCH_LOG, "failures", "FAIL:", "checks", listed) == (1, [LISTED])
+
+
+def test_listed_miss_that_no_longer_fails_counts_as_a_failure():
+    log = SEARCH_LOG.replace(LISTED + "\n", "").replace("failures = 2", "failures = 1")
+    assert logic.judge(log, "failures", "FAIL:", "checks", [LISTED]) == (2, [])
+    assert logic.judge(SEARCH_LOG, "failures", "FAIL:", "checks", [LISTED.replace("13.5", "13.6")]) == (3, [])
 
 
 def test_missing_or_garbled_count_fails():

@@ -31,7 +31,11 @@ module trim_sar_reset_tb;
   comparator_model #(
       .STEP_MV(TT_STEP_MV),
       .NOISE_MV(TT_NOISE_MV),
-      .PREAMP_GAIN(TT_PREAMP_GAIN)
+      .PREAMP_GAIN(TT_PREAMP_GAIN),
+      .PREAMP_LIMIT_MV(TT_PREAMP_LIMIT_MV),
+      .T0_NS(TT_T0_NS),
+      .TAU_NS(TT_TAU_NS),
+      .T_META_NS(TT_T_META_NS)
   ) comparator (
       .vinp(0.5),
       .vinn(0.5),

@@ -10,6 +10,7 @@ module trim_sar_tb;
   localparam real RANGE_MV = 30.0;
   localparam real SWEEP_STEP_MV = 0.75;
   localparam real R1_MV = 0.95 * TT_STEP_MV;
+  localparam real TRIMMED_LIMIT_MV = 1.0;
 
   // units: 0 quiet, 1 noisy, 2 and 3 offset set by the model's own trip point
   localparam int UNITS = 4;
@@ -45,7 +46,11 @@ module trim_sar_tb;
   trim_search_unit #(
       .STEP_MV(TT_STEP_MV),
       .NOISE_MV(0.0),
-      .PREAMP_GAIN(TT_PREAMP_GAIN)
+      .PREAMP_GAIN(TT_PREAMP_GAIN),
+      .PREAMP_LIMIT_MV(TT_PREAMP_LIMIT_MV),
+      .T0_NS(TT_T0_NS),
+      .TAU_NS(TT_TAU_NS),
+      .T_META_NS(TT_T_META_NS)
   ) quiet (
       .clk(clk),
       .rst_n(rst_n),
@@ -60,6 +65,10 @@ module trim_sar_tb;
       .STEP_MV(TT_STEP_MV),
       .NOISE_MV(TT_NOISE_MV),
       .PREAMP_GAIN(TT_PREAMP_GAIN),
+      .PREAMP_LIMIT_MV(TT_PREAMP_LIMIT_MV),
+      .T0_NS(TT_T0_NS),
+      .TAU_NS(TT_TAU_NS),
+      .T_META_NS(TT_T_META_NS),
       .SEED(7)
   ) noisy (
       .clk(clk),
@@ -75,7 +84,11 @@ module trim_sar_tb;
       .TRIP32_MV(R1_MV),
       .STEP_MV(TT_STEP_MV),
       .NOISE_MV(0.0),
-      .PREAMP_GAIN(TT_PREAMP_GAIN)
+      .PREAMP_GAIN(TT_PREAMP_GAIN),
+      .PREAMP_LIMIT_MV(TT_PREAMP_LIMIT_MV),
+      .T0_NS(TT_T0_NS),
+      .TAU_NS(TT_TAU_NS),
+      .T_META_NS(TT_T_META_NS)
   ) trip_up (
       .clk(clk),
       .rst_n(rst_n),
@@ -90,7 +103,11 @@ module trim_sar_tb;
       .TRIP32_MV(-R1_MV),
       .STEP_MV(TT_STEP_MV),
       .NOISE_MV(0.0),
-      .PREAMP_GAIN(TT_PREAMP_GAIN)
+      .PREAMP_GAIN(TT_PREAMP_GAIN),
+      .PREAMP_LIMIT_MV(TT_PREAMP_LIMIT_MV),
+      .T0_NS(TT_T0_NS),
+      .TAU_NS(TT_TAU_NS),
+      .T_META_NS(TT_T_META_NS)
   ) trip_down (
       .clk(clk),
       .rst_n(rst_n),
@@ -197,7 +214,10 @@ module trim_sar_tb;
   endtask
 
   // With noise on, the code may land one step off where the input sits near a
-  // decision level, so the residual may reach half a step plus one noise sigma.
+  // decision level. The residual is expected within half a step plus one noise sigma,
+  // but a majority of 16 still errs about once in 10,000 decisions taken one sigma from
+  // the level, so the bound can be missed by a correct search. The offset limit after
+  // trim, 1 mV, is checked beside it.
   task automatic check_noisy(input string name, input real trip32_mv);
     int expected;
     expected = rounded_code(trip32_mv);
@@ -206,6 +226,9 @@ module trim_sar_tb;
                     code[NOISY], expected));
     check(magnitude(residual(trip32_mv, code[NOISY])) <= 0.5 * TT_STEP_MV + TT_NOISE_MV,
           $sformatf("%s noisy: %+.4f mV leaves %+.4f mV", name, trip32_mv, residual(trip32_mv, code[NOISY])));
+    check(magnitude(residual(trip32_mv, code[NOISY])) <= TRIMMED_LIMIT_MV,
+          $sformatf("%s noisy: %+.4f mV leaves %+.4f mV, over the trimmed limit", name, trip32_mv,
+                    residual(trip32_mv, code[NOISY])));
   endtask
 
   // sweep across the trim range

@@ -5,6 +5,10 @@ module trim_search_unit #(
     parameter real STEP_MV = 1.08,
     parameter real NOISE_MV = 0.0,
     parameter real PREAMP_GAIN = 3.4,
+    parameter real PREAMP_LIMIT_MV = 300.0,
+    parameter real T0_NS = 0.9,
+    parameter real TAU_NS = 0.05,
+    parameter real T_META_NS = 1.2,
     parameter int  SEED = 1
 ) (
     input  logic       clk,
@@ -32,7 +36,11 @@ module trim_search_unit #(
       .STEP_MV(STEP_MV),
       .NOISE_MV(NOISE_MV),
       .SEED(SEED),
-      .PREAMP_GAIN(PREAMP_GAIN)
+      .PREAMP_GAIN(PREAMP_GAIN),
+      .PREAMP_LIMIT_MV(PREAMP_LIMIT_MV),
+      .T0_NS(T0_NS),
+      .TAU_NS(TAU_NS),
+      .T_META_NS(T_META_NS)
   ) comparator (
       .vinp(0.55),
       .vinn(0.45),
