@@ -38,23 +38,6 @@ LATCH_CHANGE = 150e-12
 CAP_FREQUENCY = 1e9
 
 
-def run_ngspice(name, text, minutes):
-    deck = Path(f"{name}.sp")
-    deck.write_text(text)
-    log = Path(f"{name}.log")
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
-                                    timeout=60 * minutes)
-        except subprocess.TimeoutExpired:
-            raise RuntimeError(f"{name} simulation took longer than {minutes} minutes")
-    output = log.read_text(errors="replace")
-    failures = trimlib.log_failures(output)
-    if result.returncode != 0 or failures:
-        raise RuntimeError(f"{name} simulation failed (exit {result.returncode}): " + "; ".join(failures[:5]))
-    return output
-
-
 def initial_state(vdd):
     # A single decision is read after the operating point, where the sr_latch sits halfway. A decision
     # too close to the trip point to resolve before the latch resets would leave q there, so q starts low.
@@ -377,7 +360,7 @@ def main():
     chain = f".include {root / 'benches' / 'chain.inc'}"
 
     # trip points and step
-    output = run_ngspice("trip", deck("* model trip points at codes 32, 31, 0 and 63", header, cells, top,
+    output = trimlib.run_ngspice("trip", deck("* model trip points at codes 32, 31, 0 and 63", header, cells, top,
                                       f".param period_ns={PERIOD_NS:g}", "vseq seq_src 0 0", chain,
                                       initial_state(vdd),
                                       trip_control(vdd)), 12)
@@ -385,7 +368,7 @@ def main():
     step_mv = (trips[63] - trips[0]) / 63
 
     # preamplifier transfer, output resistance and common mode at code 32
-    output = run_ngspice("transfer", transfer_deck(root, header, cells), 5)
+    output = trimlib.run_ngspice("transfer", transfer_deck(root, header, cells), 5)
     common, resistance, loaded_ff, latch_ff = trimlib.require(
         trimlib.parse_figures(output), ["cm_v", "zout_ohm", "loaded_ff", "latch_ff"])
     capacitance = 1e-15 * (loaded_ff - latch_ff)
@@ -395,17 +378,17 @@ def main():
     gain, limit, transfer_misfit = transfer_fit(output)
 
     # noise estimate
-    output = run_ngspice("noise", noise_deck(root, header, cells), 5)
+    output = trimlib.run_ngspice("noise", noise_deck(root, header, cells), 5)
     noise = trimlib.parse_figures(output)
     noise_mv, latch_noise_mv, noise_gain = trimlib.require(noise, ["total_mv", "latch_mv", "gain"])
 
     # clock to q against the latch input
-    output = run_ngspice("latch_trip", latch_deck(header, cells, common, resistance, capacitance, vdd), 5)
+    output = trimlib.run_ngspice("latch_trip", latch_deck(header, cells, common, resistance, capacitance, vdd), 5)
     latch_points = trimlib.parse_steps(output).get("latch", [])
     if len(latch_points) != LATCH_STEPS:
         raise RuntimeError(f"{len(latch_points)} steps in the latch trip search, expected {LATCH_STEPS}")
     latch_trip = trimlib.trip_point(latch_points, vdd)
-    run_ngspice("latch", latch_deck(header, cells, common, resistance, capacitance, vdd, latch_trip), 5)
+    trimlib.run_ngspice("latch", latch_deck(header, cells, common, resistance, capacitance, vdd, latch_trip), 5)
     points = latch_delays("latch.txt", vdd)
     t0, tau, delay_misfit = modellib.fit_regeneration(points, SWING_MV)
     # Below the latch's own input noise the decision is random and the mean delay stops growing, so the
@@ -414,7 +397,7 @@ def main():
     t_meta = min(modellib.regeneration_delay(latch_input_noise_mv, t0, tau, SWING_MV, math.inf), PERIOD_NS / 2)
 
     # transistor chain after a full-scale input of the other sign
-    run_ngspice("chain", chain_deck(header, cells, top, root, 1e-3 * trips[32]), 20)
+    trimlib.run_ngspice("chain", chain_deck(header, cells, top, root, 1e-3 * trips[32]), 20)
     chain_ns, residues = chain_delays("chain.txt", vdd)
 
     # The model runs without noise because the transient has no device noise to compare with.

@@ -213,23 +213,6 @@ def trip_control(code, outp, outn, vdd):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(name, text, minutes):
-    deck = Path(f"{name}.sp")
-    deck.write_text(text)
-    log = Path(f"{name}.log")
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
-                                    timeout=60 * minutes)
-        except subprocess.TimeoutExpired:
-            raise RuntimeError(f"{name} simulation took longer than {minutes} minutes")
-    output = log.read_text(errors="replace")
-    failures = trimlib.log_failures(output)
-    if result.returncode != 0 or failures:
-        raise RuntimeError(f"{name} simulation failed (exit {result.returncode}): " + "; ".join(failures[:5]))
-    return output
-
-
 def search_result(path, vdd):
     columns = {name.removeprefix("v(").removesuffix(")"): values
                for name, values in trimlib.read_columns(path).items()}
@@ -294,7 +277,7 @@ def main():
     linked = bench_netlist(header, cells, top, vdd, work / "trim_link.vvp")
 
     # reference noise
-    output = run_ngspice("noise", "* trim reference noise\n" + fixed + noise_control(outp, outn) + ".end\n", 5)
+    output = trimlib.run_ngspice("noise", "* trim reference noise\n" + fixed + noise_control(outp, outn) + ".end\n", 5)
     figures = trimlib.parse_figures(output)
     gain, onoise, draw = trimlib.require(figures, ["gain_lf", "onoise_total", "draw_check"])
     draws = [draw]
@@ -306,7 +289,7 @@ def main():
     # search
     saves = f".save v(q) v({outp}) v({outn})"
     monitors = " v(done_mon) v(trim_en) " + " ".join(f"v({pin})" for pin in TRIM_PINS)
-    output = run_ngspice("search", "* trim search\n" + linked + saves + monitors + "\n"
+    output = trimlib.run_ngspice("search", "* trim search\n" + linked + saves + monitors + "\n"
                          + search_control(sigma, vdd, outp, outn) + ".end\n", 10)
     draws += trimlib.require(trimlib.parse_figures(output), ["draw_check"])
     code, counts = search_result("search.txt", vdd)
@@ -314,7 +297,7 @@ def main():
         raise RuntimeError("ngspice read another code at the end of the search")
 
     # trip points
-    output = run_ngspice("trip", "* trim trip points\n" + fixed + saves + "\n"
+    output = trimlib.run_ngspice("trip", "* trim trip points\n" + fixed + saves + "\n"
                          + trip_control(code, outp, outn, vdd) + ".end\n", 14)
     draws += trimlib.require(trimlib.parse_figures(output), ["draw_check"])
 

@@ -1,5 +1,7 @@
 import math
 import re
+import subprocess
+from pathlib import Path
 
 SETTLE_CYCLES = 2
 VOTES = 16
@@ -248,3 +250,20 @@ def code_from_votes(counts):
 
 def split_votes(counts):
     return sum(1 for count in counts if 0 < count < VOTES)
+
+
+def run_ngspice(name, text, minutes):
+    deck = Path(f"{name}.sp")
+    deck.write_text(text)
+    log = Path(f"{name}.log")
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
+                                    timeout=60 * minutes)
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"{name} simulation took longer than {minutes} minutes")
+    output = log.read_text(errors="replace")
+    failures = log_failures(output)
+    if result.returncode != 0 or failures:
+        raise RuntimeError(f"{name} simulation failed (exit {result.returncode}): " + "; ".join(failures[:5]))
+    return output

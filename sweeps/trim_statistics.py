@@ -119,7 +119,9 @@ def main():
     overrides = [f"-Ptrim_statistics_tb.{name}={figures[figure]!r}" for name, figure in PARAMETERS.items()]
     overrides.append(f"-Ptrim_statistics_tb.SEED={NOISE_SEED}")
     compiled = subprocess.run(["iverilog", "-g2012", "-s", "trim_statistics_tb", *overrides, "-o",
-                               str(OUT / "trim_statistics.vvp"), str(ROOT / "sweeps" / "trim_statistics_tb.sv"),
+                               str(OUT / "trim_statistics.vvp"), "-I", str(ROOT / "benches" / "logic"),
+                               str(ROOT / "sweeps" / "trim_statistics_tb.sv"),
+                               str(ROOT / "benches" / "logic" / "trim_search_unit.sv"),
                                str(ROOT / "rtl" / "comparator_model.sv"), str(ROOT / "rtl" / "trim_sar.sv")],
                               capture_output=True, text=True)
     if compiled.returncode != 0:

@@ -20,16 +20,13 @@ module trim_statistics_tb #(
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic start = 1'b0;
-  logic q, qb;
   logic [5:0] code;
   logic trim_en, done;
-  real vcm_p = 0.5, vcm_n = 0.5;
-  real offset_mv;
+  real offset_mv = 0.0;
   int samples;
   int fd;
-  string line;
 
-  comparator_model #(
+  trim_search_unit #(
       .TRIP32_MV(TRIP32_MV),
       .STEP_MV(STEP_MV),
       .NOISE_MV(NOISE_MV),
@@ -39,27 +36,13 @@ module trim_statistics_tb #(
       .T0_NS(T0_NS),
       .TAU_NS(TAU_NS),
       .SWING_MV(SWING_MV),
-      .T_META_NS(T_META_NS)
-  ) comparator (
-      .vinp(0.5),
-      .vinn(0.5),
-      .vcm_p(vcm_p),
-      .vcm_n(vcm_n),
-      .clk(clk),
-      .ibias(10e-6),
-      .trim(code),
-      .trim_en(trim_en),
-      .q(q),
-      .qb(qb),
-      .vdd(VDD),
-      .vss(0.0)
-  );
-
-  trim_sar search (
+      .T_META_NS(T_META_NS),
+      .VDD(VDD)
+  ) search (
       .clk(clk),
       .rst_n(rst_n),
       .start(start),
-      .q(q),
+      .offset_mv(offset_mv),
       .code(code),
       .trim_en(trim_en),
       .done(done)
@@ -67,8 +50,7 @@ module trim_statistics_tb #(
 
   always #(PERIOD_NS / 2) clk = !clk;
 
-  // One offset a line. An input offset raises the trip point, which the reference pins show as
-  // a negative vcm_p - vcm_n.
+  // one offset a line
   initial begin
     if (!$value$plusargs("samples=%d", samples)) $fatal(1, "no +samples=COUNT");
     $display("parameters %0.6f %0.6f %0.6f %0.6f %0.6f %0.6f %0.6f %0.6f %0.6f", TRIP32_MV, STEP_MV, NOISE_MV,
@@ -78,8 +60,6 @@ module trim_statistics_tb #(
 
     for (int sample = 0; sample < samples; sample++) begin
       if ($fscanf(fd, "%f\n", offset_mv) != 1) $fatal(1, "offsets.txt ends at sample %0d", sample);
-      vcm_p = 0.5 - 0.5e-3 * offset_mv;
-      vcm_n = 0.5 + 0.5e-3 * offset_mv;
 
       // reset, then start on the second rising edge
       rst_n = 1'b0;

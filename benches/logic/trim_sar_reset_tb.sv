@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
-module trim_sar_reset_tb;
+`include "model_tt.svh"
 
-  `include "model_tt.svh"
+module trim_sar_reset_tb;
 
   localparam real PERIOD = 5.0;
   localparam int SEARCH_CYCLES = 6 * 18;

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
-module trim_sar_tb;
+`include "model_tt.svh"
 
-  `include "model_tt.svh"
+module trim_sar_tb;
 
   localparam real PERIOD = 5.0;
   localparam int SEARCH_CYCLES = 6 * 18;
@@ -43,15 +43,7 @@ module trim_sar_tb;
 
   always #(PERIOD / 2) clk = !clk;
 
-  trim_search_unit #(
-      .STEP_MV(TT_STEP_MV),
-      .NOISE_MV(0.0),
-      .PREAMP_GAIN(TT_PREAMP_GAIN),
-      .PREAMP_LIMIT_MV(TT_PREAMP_LIMIT_MV),
-      .T0_NS(TT_T0_NS),
-      .TAU_NS(TT_TAU_NS),
-      .T_META_NS(TT_T_META_NS)
-  ) quiet (
+  trim_search_unit quiet (
       .clk(clk),
       .rst_n(rst_n),
       .start(start),
@@ -62,13 +54,7 @@ module trim_sar_tb;
   );
 
   trim_search_unit #(
-      .STEP_MV(TT_STEP_MV),
       .NOISE_MV(TT_NOISE_MV),
-      .PREAMP_GAIN(TT_PREAMP_GAIN),
-      .PREAMP_LIMIT_MV(TT_PREAMP_LIMIT_MV),
-      .T0_NS(TT_T0_NS),
-      .TAU_NS(TT_TAU_NS),
-      .T_META_NS(TT_T_META_NS),
       .SEED(7)
   ) noisy (
       .clk(clk),
@@ -81,14 +67,7 @@ module trim_sar_tb;
   );
 
   trim_search_unit #(
-      .TRIP32_MV(R1_MV),
-      .STEP_MV(TT_STEP_MV),
-      .NOISE_MV(0.0),
-      .PREAMP_GAIN(TT_PREAMP_GAIN),
-      .PREAMP_LIMIT_MV(TT_PREAMP_LIMIT_MV),
-      .T0_NS(TT_T0_NS),
-      .TAU_NS(TT_TAU_NS),
-      .T_META_NS(TT_T_META_NS)
+      .TRIP32_MV(R1_MV)
   ) trip_up (
       .clk(clk),
       .rst_n(rst_n),
@@ -100,14 +79,7 @@ module trim_sar_tb;
   );
 
   trim_search_unit #(
-      .TRIP32_MV(-R1_MV),
-      .STEP_MV(TT_STEP_MV),
-      .NOISE_MV(0.0),
-      .PREAMP_GAIN(TT_PREAMP_GAIN),
-      .PREAMP_LIMIT_MV(TT_PREAMP_LIMIT_MV),
-      .T0_NS(TT_T0_NS),
-      .TAU_NS(TT_TAU_NS),
-      .T_META_NS(TT_T_META_NS)
+      .TRIP32_MV(-R1_MV)
   ) trip_down (
       .clk(clk),
       .rst_n(rst_n),

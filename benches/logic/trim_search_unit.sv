@@ -1,15 +1,19 @@
 `timescale 1ns / 1ps
 
+`include "model_tt.svh"
+
 module trim_search_unit #(
     parameter real TRIP32_MV = 0.0,
-    parameter real STEP_MV = 1.08,
+    parameter real STEP_MV = TT_STEP_MV,
     parameter real NOISE_MV = 0.0,
-    parameter real PREAMP_GAIN = 3.4,
-    parameter real PREAMP_LIMIT_MV = 300.0,
-    parameter real T0_NS = 0.9,
-    parameter real TAU_NS = 0.05,
-    parameter real T_META_NS = 1.2,
-    parameter int  SEED = 1
+    parameter real PREAMP_GAIN = TT_PREAMP_GAIN,
+    parameter real PREAMP_LIMIT_MV = TT_PREAMP_LIMIT_MV,
+    parameter real T0_NS = TT_T0_NS,
+    parameter real TAU_NS = TT_TAU_NS,
+    parameter real SWING_MV = 300.0,
+    parameter real T_META_NS = TT_T_META_NS,
+    parameter int  SEED = 1,
+    parameter real VDD = 1.8
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -40,6 +44,7 @@ module trim_search_unit #(
       .PREAMP_LIMIT_MV(PREAMP_LIMIT_MV),
       .T0_NS(T0_NS),
       .TAU_NS(TAU_NS),
+      .SWING_MV(SWING_MV),
       .T_META_NS(T_META_NS)
   ) comparator (
       .vinp(0.55),
@@ -52,7 +57,7 @@ module trim_search_unit #(
       .trim_en(trim_en),
       .q(q),
       .qb(qb),
-      .vdd(1.8),
+      .vdd(VDD),
       .vss(0.0)
   );
 
