@@ -230,8 +230,14 @@ def latch_delays(path, vdd):
     values = latch_sequence()
     points = []
     for index in range(1, len(values)):
-        _, delay = modellib.edge_delay(data["time"], data["clk"], data["q"], vdd / 2, (index + 0.3) * PERIOD,
-                                       PERIOD / 2, values[index] > 0)
+        # an input the latch does not resolve before its reset is past the metastable limit, so it is left
+        # out of the fit
+        try:
+            _, delay = modellib.edge_delay(data["time"], data["clk"], data["q"], vdd / 2, (index + 0.3) * PERIOD,
+                                           PERIOD / 2, values[index] > 0)
+        except modellib.NoDecision as undecided:
+            print(f"latch at {1e3 * values[index]:g} mV, left out of the fit: {undecided}")
+            continue
         points.append((1e3 * values[index], 1e9 * delay))
     return points
 
@@ -272,8 +278,14 @@ def chain_delays(path, vdd):
     delays = {}
     residues = {}
     for index, overdrive in overdrives.items():
-        edge, delay = modellib.edge_delay(times, data["clk"], data["q"], vdd / 2, (index + 0.3) * PERIOD,
-                                          PERIOD / 2, overdrive > 0)
+        try:
+            edge, delay = modellib.edge_delay(times, data["clk"], data["q"], vdd / 2, (index + 0.3) * PERIOD,
+                                              PERIOD / 2, overdrive > 0)
+        except modellib.NoDecision as undecided:
+            print(f"chain at {overdrive:g} mV: {undecided}")
+            delays[overdrive] = None
+            residues[overdrive] = None
+            continue
         latch_edge = modellib.crossings(times, data["xdut.latch_clk"], vdd / 2, True, edge, edge + PERIOD / 2)
         if not latch_edge:
             raise RuntimeError(f"latch_clk did not rise after the edge at {edge * 1e9:.2f} ns")
@@ -416,6 +428,9 @@ def main():
         handle.write("overdrive_mv chain_ns model_ns error_pct residue_mv dc_transfer_mv\n")
         for overdrive, (chain_value, model_value, error) in sorted(rows.items()):
             static = 1e3 * modellib.tanh_transfer(1e-3 * overdrive, gain, limit)
+            if chain_value is None:
+                handle.write(f"{overdrive:g} undecided {model_value:.4f} {error:.2f} - {static:.3f}\n")
+                continue
             handle.write(f"{overdrive:g} {chain_value:.4f} {model_value:.4f} {error:.2f} "
                          f"{residues[overdrive]:.3f} {static:.3f}\n")
 

@@ -2,6 +2,8 @@ import math
 
 
 def finite(values, what):
+    if any(value is None for value in values):
+        raise ValueError(f"{what} has no value")
     values = [float(value) for value in values]
     if not all(math.isfinite(value) for value in values):
         raise ValueError(f"{what} has a value that is not finite")
@@ -135,6 +137,13 @@ def crossings(times, values, threshold, rising, after=-math.inf, before=math.inf
     return found
 
 
+class NoDecision(ValueError):
+    """The output did not move to the expected level within the window."""
+
+
+UNDECIDED_ERROR_PCT = 100.0
+
+
 def edge_delay(times, clock, output, threshold, edge_after, window, rising):
     """Time from the clock rising through threshold after edge_after to the output's first crossing."""
     edges = crossings(times, clock, threshold, True, edge_after, edge_after + window)
@@ -142,7 +151,7 @@ def edge_delay(times, clock, output, threshold, edge_after, window, rising):
         raise ValueError(f"no clock edge between {edge_after * 1e9:.3f} and {(edge_after + window) * 1e9:.3f} ns")
     outputs = crossings(times, output, threshold, rising, edges[0], edges[0] + window)
     if not outputs:
-        raise ValueError(f"the output did not {'rise' if rising else 'fall'} within "
+        raise NoDecision(f"the output did not {'rise' if rising else 'fall'} within "
                          f"{window * 1e9:.2f} ns of the clock edge at {edges[0] * 1e9:.3f} ns")
     return edges[0], outputs[0] - edges[0]
 
@@ -153,6 +162,12 @@ def delay_errors(chain, model):
         raise ValueError("the chain and the model have different overdrives")
     rows = {}
     for overdrive in sorted(chain):
+        # a decision that the chain does not make within the window counts as a full error, so the row
+        # fails and the other figures are still printed
+        if chain[overdrive] is None:
+            (model_ns,) = finite([model[overdrive]], f"model delay at {overdrive:g} mV")
+            rows[overdrive] = (None, model_ns, UNDECIDED_ERROR_PCT)
+            continue
         chain_ns, model_ns = finite([chain[overdrive], model[overdrive]], f"delay at {overdrive:g} mV")
         if chain_ns <= 0 or model_ns <= 0:
             raise ValueError(f"a delay at {overdrive:g} mV is not positive")
@@ -166,7 +181,8 @@ def write_delays(path, rows):
         handle.write("overdrive_mv,chain_ns,model_ns\n")
         for overdrive in sorted(rows):
             chain_ns, model_ns, _ = rows[overdrive]
-            handle.write(f"{overdrive:g},{chain_ns:.5f},{model_ns:.5f}\n")
+            chain_text = "undecided" if chain_ns is None else f"{chain_ns:.5f}"
+            handle.write(f"{overdrive:g},{chain_text},{model_ns:.5f}\n")
 
 
 def parse_model_log(text, names):

@@ -3,7 +3,7 @@ Clocked comparator macro
 
 The macro is a clocked comparator for the analog front end of a microcontroller, on SKY130 with 1.8 V devices only. A track-and-hold samples the differential input on the rising clock edge, an active shunt feedback preamplifier amplifies it, a StrongARM latch decides, and an SR latch holds the decision on q and qb until the next one. It resolves 2 mV right after a full-scale input of the opposite sign at 200 MS/s over the whole supply and temperature range. A 6-bit current DAC trims the offset once in production. The search for the trim code runs in trim_sar, a small synthesised block clocked with the comparator, and the code it finds is read out for fuse programming.
 
-The preamplifier, the latch and the trim DAC are drawn. The track-and-hold, the SR latch, the clock generator and the bias stay schematic, so the macro is not yet a complete hard layout. Every figure in this document names the run that made it. {CI_RUN}
+The preamplifier, the latch and the trim DAC are drawn. The track-and-hold, the SR latch, the clock generator and the bias stay schematic, so the macro is not yet a complete hard layout. Every figure in this document names the run that made it. Unless a figure says otherwise, it comes from the CI run (`bash .ci/run` in a clean clone with an empty HOME) on commit eeb739c, in which preamp, latch and trim_dac were simulated from their extracted layouts and the other blocks from their schematics.
 
 Ports
 -----
@@ -123,10 +123,10 @@ Timing
      - The sampling instant.
    * - latch clock rises
      - 2.5 ns + t_d
-     - t_d is about 0.4 ns at tt and at most 0.8 ns at ss_hot.
+     - t_d is 0.41 ns at tt and 0.64 ns at ss_hot (a run of clock_gen loaded by track_hold and latch, outside CI).
    * - q valid
      - 2.5 ns + clock-to-q
-     - {CLOCK_TO_Q}
+     - 1.18 ns at tt and 2.06 ns at ss_cold for 2 mV after a full-scale input of the other sign, 2.21 ns at ss_cold for 1 mV.
    * - next sampling edge
      - 7.5 ns
      - q is settled before it.
@@ -138,7 +138,174 @@ The clock-to-q delay grows with the logarithm of the overdrive's inverse, and th
 Electrical characteristics
 --------------------------
 
-{CHARACTERISTICS}
+Every row of the specification and every row of the project's own, with its worst figure over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or over 12 fixed-seed mismatch samples. Core means the whole chain with preamp, latch and trim_dac extracted and the other blocks schematic. The noise is an estimate from three .noise runs, because ngspice has no periodic noise analysis. The last three rows come from the analog configurations of the drawn blocks in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 18 16
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - From
+   * - decisions_typical
+     - 0 errors
+     - 0
+     - tt
+     - core
+   * - decisions
+     - 0 errors
+     - 0
+     - every corner
+     - core
+   * - output_settled
+     - at least 0 ps
+     - 2850 ps
+     - ss_cold
+     - core
+   * - power
+     - at most 1.5 mW
+     - 0.929 mW
+     - tt
+     - core
+   * - decisions_250 (stretch)
+     - 0 errors
+     - 0
+     - tt
+     - core
+   * - trim_range_up
+     - at least 20 mV
+     - 26.2 mV
+     - ff_cold
+     - core
+   * - trim_range_down
+     - at least 20 mV
+     - 27.0 mV
+     - ff_cold
+     - core
+   * - offset_trimmed
+     - at most 1 mV
+     - 0.68 mV
+     - tt, sample 2 of 12
+     - core
+   * - offset_trimmed_held
+     - at most 3 mV
+     - 1.66 mV
+     - tt, sample 3 of 12
+     - core
+   * - offset_untrimmed_sigma (stretch)
+     - at most 5 mV
+     - 6.03 mV, missed
+     - tt, 12 samples
+     - core
+   * - preamp_gain
+     - at least 9 dB
+     - 10.59 dB
+     - ss_cold
+     - core
+   * - preamp_bandwidth
+     - at least 400 MHz
+     - 549 MHz
+     - ss_hot
+     - core
+   * - preamp_peaking
+     - at most 1 dB
+     - 0 dB
+     - every corner
+     - core
+   * - preamp_phase_margin
+     - at least 45 deg
+     - 79.0 deg
+     - ss_cold
+     - core
+   * - noise (estimate)
+     - at most 0.6 mV rms
+     - 0.429 mV
+     - ss_cold and ss_hot, 125 C
+     - core, .noise
+   * - startup
+     - 0 errors
+     - 0
+     - every corner
+     - core
+   * - model_delay
+     - at most 15 %
+     - 7.15 %
+     - ss_cold, +20 mV
+     - model against the core
+   * - logic_bench
+     - 0 failures
+     - 0 (one listed miss)
+     - RTL
+     - RTL and model
+   * - logic_reset
+     - 0 outputs
+     - 0
+     - RTL
+     - RTL
+   * - logic_route
+     - 0 violations
+     - 0
+     - routed
+     - routed netlist
+   * - logic_setup_slack
+     - at least 0 ns
+     - 0.132 ns
+     - slow
+     - routed netlist
+   * - logic_hold_slack
+     - at least 0 ns
+     - 0.091 ns
+     - fast
+     - routed netlist
+   * - decisions_code0 (own)
+     - 0 errors
+     - 0
+     - every corner
+     - core
+   * - decisions_code63 (own)
+     - 0 errors
+     - 0
+     - every corner
+     - core
+   * - startup_forced (own)
+     - 0 errors
+     - 0
+     - every corner
+     - core
+   * - startup_forced_time (own)
+     - at most 100 ns
+     - 25.7 ns
+     - ss_cold
+     - core
+   * - preamp_gain_mismatch (own)
+     - at least 9 dB
+     - 10.23 dB
+     - ss_cold, sample 6 of 12
+     - core
+   * - trim_carry_step (own)
+     - at least 0 mV
+     - 0.80 mV
+     - ff_cold
+     - core
+   * - preamp_block_gain (own, preamp alone)
+     - at least 9 dB
+     - 11.70 dB
+     - tt
+     - extracted preamp
+   * - latch_delay (own, latch alone)
+     - at most 1.0 ns
+     - 0.789 ns
+     - ss_hot
+     - extracted latch
+   * - dac_step_error (own, trim_dac alone)
+     - at most 0.5 LSB
+     - 0.011 LSB
+     - ss_hot
+     - extracted trim_dac
+
+The stretch row offset_untrimmed_sigma is missed. Over 100 mismatch seeds at tt the untrimmed sigma is 5.86 mV (`make offset-statistics` on commit 061576c), and the narrowest trim range, 26.2 mV, covers 4.5 times it. At the crossing of the fs process with 1.62 V and 125 C, which CI does not run, the preamplifier bandwidth is 364 MHz (`make crossings` on commit 061576c). The listed miss of logic_bench is a noisy trim case that leaves 0.947 mV, within the 1 mV limit after trim and over the testbench's own bound of half a step plus one noise sigma.
 
 Trim
 ----
@@ -156,7 +323,7 @@ The trim is found on the tester:
 5. 108 cycles after start, trim_sar lowers trim_en, raises done and holds code until reset.
 6. Read code[5:0] and program it into the fuses, which then drive trim5 to trim0.
 
-{TRIM_FIGURES}
+Over the 12 mismatch samples of the transistor trim testbench at tt, the search found codes 24 to 42 and left 0.02 to 0.68 mV, and the code held over 1.62 to 1.98 V and -40 to 125 C left at most 1.66 mV. The step is 0.846 mV at ff_cold and 1.309 mV at ss_cold, and the trip point rises by 0.80 to 1.33 mV at the MSB carry (model bench). On the model at tt, over 1,000 untrimmed offsets drawn with a sigma of 5.86 mV, the search left a sigma of 0.345 mV and at most 0.81 mV, every sample within 1 mV (`make trim-statistics` on commit 9fa1bb7). The model trims in equal steps, so this figure leaves out the carry error and the drift of the step.
 
 trim_sar closes timing at a 4 ns clock through the kit's OpenROAD flow, so one netlist serves 200 and 250 MS/s, with q budgeted to arrive 2.0 ns after the clock edge. The search itself sits at the trip point, where the comparator resolves slowest, so it is run at 200 MHz. The extra nanosecond then lets q arrive up to about 3.1 ns after the edge, beyond the longest clock-to-q of the model (T_META_NS, 2.5 ns at ss_cold).
 
@@ -185,7 +352,79 @@ with qb its complement. q and qb are unknown before the first decision, and beco
 
 The model bench measures every parameter at its corner on the extracted core: the trip points by bisection of the whole chain at codes 32, 31, 0 and 63, the transfer from operating points of the loaded preamplifier at code 32, the noise from the three .noise estimates, and t0 and τ from the clock-to-q of clock_gen, latch and sr_latch with the 20 fF loads, driven through the preamplifier's output impedance. T_META_NS is the fitted delay at the latch's own input-referred noise, below which noise decides, and at most the clock's high time. The defaults are the tt figures.
 
-{MODEL_TABLE}
+The model bench's figures on the CI run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 14
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - TRIP32_MV
+     - +0.61
+     - +0.80
+     - +0.80
+     - +0.33
+     - +0.42
+   * - STEP_MV
+     - 1.081
+     - 1.309
+     - 1.299
+     - 0.846
+     - 0.882
+   * - NOISE_MV
+     - 0.383
+     - 0.359
+     - 0.429
+     - 0.330
+     - 0.384
+   * - PREAMP_GAIN
+     - 3.86
+     - 3.39
+     - 4.01
+     - 3.98
+     - 4.90
+   * - PREAMP_LIMIT_MV
+     - 541
+     - 382
+     - 667
+     - 478
+     - 1124
+   * - T0_NS
+     - 0.952
+     - 1.331
+     - 1.353
+     - 0.696
+     - 0.754
+   * - TAU_NS
+     - 0.0516
+     - 0.1788
+     - 0.0624
+     - 0.0444
+     - 0.0289
+   * - SWING_MV
+     - 300
+     - 300
+     - 300
+     - 300
+     - 300
+   * - T_META_NS
+     - 1.283
+     - 2.500
+     - 1.736
+     - 0.987
+     - 0.926
+   * - Largest delay error against the chain
+     - 6.43 %
+     - 7.15 %
+     - 4.87 %
+     - 6.78 %
+     - 4.98 %
+
 
 A user instantiates the model in place of the macro and overrides the parameters of the corner needed:
 

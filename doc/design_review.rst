@@ -17,8 +17,8 @@ The architecture was reviewed before design work by reviewers who had only the s
      - high
      - tt, 12 mismatch samples. A search that keeps the last code still reading positive leaves a residual in (0, 1 step], and with 0.4 mV of noise the worst sample exceeds 1 mV in about 30 % of seeds.
      - trim_dac has a half-unit source steered to outp while trim_en is high and to outn otherwise, so the search sees the trip point half a step lower and rounds.
-     - Row offset_trimmed (trim testbench).
-     - Met. offset_after_mv at most 0.68 mV over 12 samples. The half unit is two unit fingers in series with an idle copy on the other output. The logic testbench case with the offset at 0.95 of a step is not built yet (pending with the logic testbench).
+     - Row offset_trimmed (trim testbench), row logic_bench (cases at ±0.95 of a step).
+     - Met. offset_after_mv at most 0.68 mV over 12 samples. The half unit is two unit fingers in series with an idle copy on the other output. The logic testbench ends offsets of ±0.95 of a step at codes 31 and 33, applied both as an input offset and as the model's trip point.
    * - R2
      - high
      - Every corner, code 32. Mf carries the M1, M2 and DAC currents, so gm1/gmf falls to 6 to 9.3 dB.
@@ -46,9 +46,9 @@ The architecture was reviewed before design work by reviewers who had only the s
    * - R6
      - high
      - model_delay at every corner. t0 and τ from the latch alone leave out t_d and t_sr.
-     - The model is to be fitted on clock_gen, latch and sr_latch together with the 20 fF loads, with a .dc transfer of the preamp.
+     - The model bench fits t0 and τ on clock_gen, latch and sr_latch together with the 20 fF loads, the latch driven through the preamplifier's output resistance and capacitance, and takes the preamplifier's transfer from operating points at ±1 to ±400 mV.
      - Row model_delay.
-     - Not built yet (pending).
+     - Met. The largest delay error is 7.15 % (ss_cold, +20 mV) and 4.87 to 6.78 % at the other corners. Most of it is q rising about 75 ps later than q falling at tt, which the model's single t0 splits.
    * - R7
      - medium
      - The trim testbench. With one vcm pin, noise on it is common mode and the majority is never exercised.
@@ -59,8 +59,8 @@ The architecture was reviewed before design work by reviewers who had only the s
      - medium
      - The logic testbench. A model that subtracts the trim with the opposite sign ends a +1 mV offset at code 63.
      - One convention: q is high when vinp - vinn exceeds the trip point, and the trip point rises with the code. trim_range prints the signed trip points.
-     - Rows logic_bench and model_delay, trip32_mv and step_mv of trim_range.
-     - Convention held in the transistor chain (trip point rises with the code at every corner). Model and logic testbench not built yet.
+     - Rows logic_bench and model_delay, trip32_mv and step_mv of trim_range and of the model bench. The 12 signed samples of the transistor trim testbench (tests/cases) in the logic testbench.
+     - Met. The trip point rises with the code at every corner in the chain and in the model. The model ends each recorded sample within one code of the transistor's code, on it in 8 of 12 with noise off.
    * - R9
      - medium
      - The planted MSB fault (16 units for 32) moves only the down range.

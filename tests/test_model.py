@@ -142,6 +142,21 @@ def test_delay_error_worst_in_both_orders(order):
     assert rows[worst][2] == pytest.approx(10.0)
 
 
+def test_undecided_chain_is_a_full_error():
+    rows, worst = modellib.delay_errors({1: None, 2: 1.4}, {1: 1.5, 2: 1.45})
+    assert worst == 1
+    assert rows[1] == (None, 1.5, 100.0)
+    with pytest.raises(ValueError):
+        modellib.delay_errors({1: None}, {1: None})
+
+
+def test_undecided_chain_in_delays_csv(tmp_path):
+    rows, _ = modellib.delay_errors({1: None, -1: 1.6}, {1: 1.4, -1: 1.7})
+    path = tmp_path / "delays.csv"
+    modellib.write_delays(path, rows)
+    assert path.read_text().splitlines()[1:] == ["-1,1.60000,1.70000", "1,undecided,1.40000"]
+
+
 def test_delay_error_below_chain_counts():
     rows, _ = modellib.delay_errors({5: 2.0}, {5: 1.0})
     assert rows[5][2] == pytest.approx(50.0)

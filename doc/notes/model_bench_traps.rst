@@ -12,3 +12,5 @@ The noise estimate could not be measured at ss_cold, because the noise testbench
 At ss_cold the latch then took 2.95 ns at +0.1 mV, past the fall of the clock 2.5 ns after its rise, and did not resolve -0.1 mV at all. The set now starts at 1 mV. The smallest overdrive of the comparison, 1 mV, reaches the latch at about 3.5 mV, so the fit still covers every latch input that the comparison uses.
 
 With the testbench running at every corner, most of the remaining delay error comes from q rising about 75 ps later than q falling, in the latch testbench and in the chain alike. The model has one t0 for both, so the fit sits between them.
+
+Under the planted fault with the MSB source drawn at 16 units, the first CI run (commit eeb739c) stopped the model testbench at ss_cold. The fault moves the preamplifier's output common mode at code 32 from 0.943 V to 0.926 V, and the latch testbench's +1 mV input, which takes about 2.35 ns at ss_cold on the sound design, then did not reach q within the clock's high time of 2.5 ns. The testbench raised an error and printed nothing, so signoff read no value at that corner and the fault counted as not caught, although the carry row failed at the other four. A latch input that is not resolved before the latch resets is past the metastable limit, so it is now left out of the fit with a printed line. A decision that the chain does not make within the window counts as a delay error of 100 %, written as undecided in delays.csv. The testbench goes on to print every figure in both cases.
