@@ -54,30 +54,8 @@ def columns(path):
 
 
 def bisection(name, low, high, steps, vdd, parameter="trip"):
-    return f"""let lo = {low}
-let hi = {high}
-let edge_lo = lo
-let edge_hi = hi
-let k = 0
-while k lt {steps}
-  let mid = (lo + hi) / 2
-  alterparam {parameter} = $&mid
-  reset
-  let run = run + 1
-  let stop = {TRIP_READ:g} + (run - {STOP_STEPS} * floor(run / {STOP_STEPS})) * {STOP_STEP:g}
-  tran 10p $&stop
-  let level = v(q)[length(time) - 1]
-  let reached = time[length(time) - 1]
-  echo
-  echo "step {name} $&mid $&level $&reached $&stop"
-  if level gt {vdd / 2:g}
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let k = k + 1
-end
-"""
+    return trimlib.bisection(name, low, high, steps, vdd, [f"alterparam {parameter} = $&mid", "reset"], TRIP_READ,
+                             "10p", STOP_STEP, STOP_STEPS)
 
 
 def trip_control(vdd):

@@ -135,30 +135,8 @@ print draw_check
 
 
 def bisection(name, low, high, steps, vdd):
-    return f"""let lo = {low:g}
-let hi = {high:g}
-let k = 0
-while k lt {steps}
-  let mid = (lo + hi) / 2
-  let vp = 0.5 + mid / 2
-  let vn = 0.5 - mid / 2
-  alter vinp_src dc = $&vp
-  alter vinn_src dc = $&vn
-  let run = run + 1
-  let stop = {TRIP_STOP:g} + (run - {STOP_STEPS} * floor(run / {STOP_STEPS})) * {STOP_STEP:g}
-  tran 20p $&stop
-  let level = v(q)[length(time) - 1]
-  let reached = time[length(time) - 1]
-  echo
-  echo "step {name} $&mid $&level $&reached $&stop"
-  if level gt {vdd / 2:g}
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let k = k + 1
-end
-"""
+    apply = ["let vp = 0.5 + mid / 2", "let vn = 0.5 - mid / 2", "alter vinp_src dc = $&vp", "alter vinn_src dc = $&vn"]
+    return trimlib.bisection(name, low, high, steps, vdd, apply, TRIP_STOP, "20p", STOP_STEP, STOP_STEPS)
 
 
 def narrow_bisection(name, vdd):

@@ -267,3 +267,36 @@ def run_ngspice(name, text, minutes):
     if result.returncode != 0 or failures:
         raise RuntimeError(f"{name} simulation failed (exit {result.returncode}): " + "; ".join(failures[:5]))
     return output
+
+
+def bisection(name, low, high, steps, vdd, apply, read_time, time_step, stop_step, stop_steps):
+    """ngspice control lines that bisect the input at which q reads high after a transient to read_time.
+
+    apply holds the lines that set the bracket's middle, mid, on the circuit. Each transient stops a
+    little later than the one before, so that a plot left over from it shows in the step line.
+    """
+    bounds = [f"{bound:g}" if isinstance(bound, float) else str(bound) for bound in (low, high)]
+    setting = "\n".join(f"  {line}" for line in apply)
+    return f"""let lo = {bounds[0]}
+let hi = {bounds[1]}
+let edge_lo = lo
+let edge_hi = hi
+let k = 0
+while k lt {steps}
+  let mid = (lo + hi) / 2
+{setting}
+  let run = run + 1
+  let stop = {read_time:g} + (run - {stop_steps} * floor(run / {stop_steps})) * {stop_step:g}
+  tran {time_step} $&stop
+  let level = v(q)[length(time) - 1]
+  let reached = time[length(time) - 1]
+  echo
+  echo "step {name} $&mid $&level $&reached $&stop"
+  if level gt {vdd / 2:g}
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let k = k + 1
+end
+"""
