@@ -3,7 +3,7 @@ Clocked comparator macro
 
 The macro is a clocked comparator for the analog front end of a microcontroller, on SKY130 with 1.8 V devices only. A track-and-hold samples the differential input on the rising clock edge, an active shunt feedback preamplifier amplifies it, a StrongARM latch decides, and an SR latch holds the decision on q and qb until the next one. It resolves 2 mV right after a full-scale input of the opposite sign at 200 MS/s over the whole supply and temperature range. A 6-bit current DAC trims the offset once in production. The search for the trim code runs in trim_sar, a small synthesised block clocked with the comparator, and the code it finds is read out for fuse programming.
 
-The preamplifier, the latch and the trim DAC are drawn. The track-and-hold, the SR latch, the clock generator and the bias stay schematic, so the macro is not yet a complete hard layout. Every figure in this document names the run that made it. Unless a figure says otherwise, it comes from the CI run (`bash .ci/run` in a clean clone with an empty HOME) on commit eeb739c, in which preamp, latch and trim_dac were simulated from their extracted layouts and the other blocks from their schematics.
+The preamplifier, the latch and the trim DAC are drawn. The track-and-hold, the SR latch, the clock generator and the bias stay schematic, so the macro is not yet a complete hard layout. Every figure in this document names the run that made it. Unless a figure says otherwise, it comes from the CI run (`bash .ci/run` in a clean clone with an empty HOME) on commit 9cf27f2, in which preamp, latch and trim_dac were simulated from their extracted layouts and the other blocks from their schematics, and every configuration ended SIGNOFF PASS.
 
 Ports
 -----

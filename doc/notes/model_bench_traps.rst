@@ -7,7 +7,7 @@ The extracted latch, driven through the preamplifier's output impedance, has a t
 
 The trip searches read q after a single decision from the operating point, where the sr_latch sits halfway between its states. At ss_cold an input within 0.1 mV of the trip point at code 32 did not resolve before the latch was reset, and q read 0.60 V against a supply of 1.62 V. q and qb now start from an initial condition, low and high, so an unresolved decision reads as low and moves the trip point by less than the search resolution.
 
-The noise estimate could not be measured at ss_cold, because the noise testbench had only been run at 125 C. At -40 C the common mode of the latch's integrating nodes fell to 0.749 V, short of vdd - |vtp| = 0.730 V, before the pair regenerated, so the integration time had no end. The noise testbench now times the lower of the two nodes where the common mode never gets there, which gives an integration time of 804 ps at ss_cold. The common mode is timed as before wherever it crosses, which covers every corner at 125 C.
+The noise estimate could not be measured at ss_cold, because the noise testbench had only been run at 125 C. At -40 C the common mode of the latch's integrating nodes fell to 0.749 V, short of vdd less the PMOS threshold (0.730 V) before the pair regenerated, so the integration time had no end. The noise testbench now times the lower of the two nodes where the common mode never gets there, which gives an integration time of 804 ps at ss_cold. The common mode is timed as before wherever it crosses, which covers every corner at 125 C.
 
 At ss_cold the latch then took 2.95 ns at +0.1 mV, past the fall of the clock 2.5 ns after its rise, and did not resolve -0.1 mV at all. The set now starts at 1 mV. The smallest overdrive of the comparison, 1 mV, reaches the latch at about 3.5 mV, so the fit still covers every latch input that the comparison uses.
 

@@ -24,7 +24,7 @@ The datasheet, `doc/datasheet.rst`, gives the ports, timing, operating condition
 
 ## Results
 
-Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the offset rows, over 12 fixed-seed mismatch samples at tt. preamp, latch and trim_dac are simulated from their extracted layouts (capacitance only) and track_hold, sr_latch, clock_gen and bias from their schematics, which is why signoff reports every row as met on the schematic. The figures are copied from the spec table of `bash .ci/run` on commit eeb739c in a clean clone with an empty HOME, whose last signoff line for the comparator was SIGNOFF FAIL. Every row of the specification and of the project held in that run, and the failure was a planted fault that stopped the model testbench instead of failing its row (below). The noise figure is an estimate from three .noise runs, because ngspice has no periodic noise analysis.
+Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the offset rows, over 12 fixed-seed mismatch samples at tt. preamp, latch and trim_dac are simulated from their extracted layouts (capacitance only) and track_hold, sr_latch, clock_gen and bias from their schematics, which is why signoff reports every row as met on the schematic. The figures are copied from the spec table of `bash .ci/run` on commit 9cf27f2 in a clean clone with an empty HOME, in which every configuration ended SIGNOFF PASS. An earlier run on commit eeb739c gave the same table. The noise figure is an estimate from three .noise runs, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -57,8 +57,6 @@ Worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff
 | preamp_gain_mismatch (own) | at least 9 dB | 10.23 dB | ss_cold, sample 6 | met |
 | trim_carry_step (own) | at least 0 mV | 0.80 mV | ff_cold | met |
 
-The five logic rows come from `signoff sim` of the logic and flow benches alone, not from the CI run.
-
 The design targets for the extracted core are tighter than the limits and hold at every corner:
 
 | Target | Figure | Where |
@@ -69,7 +67,7 @@ The design targets for the extracted core are tighter than the limits and hold a
 | Trim range at least 22 mV | 26.2 mV | ff_cold |
 | Residue of every ±2 mV decision at least +1 mV, codes 0, 32 and 63 | 3.41 mV | ss_cold, codes 0 and 63 |
 
-The figures below come from the testbench logs of the same run unless stated. At tt the preamplifier gain is 11.7 dB, its bandwidth 736 MHz and its phase margin 79.3 degrees. The trim range is +33.6 mV and -34.6 mV with a step of 1.08 mV, and the trip point at code 32 is +0.57 mV. The step moves +3.7 % from -40 to 125 C at tt (scratch run). The noise estimate at tt and 125 C is 0.20 mV sampled, 0.32 mV preamplifier and 0.16 mV latch, 0.41 mV in all, at code 0. The trim search left 0.02 to 0.68 mV after trim over the 12 samples, with codes 24 to 42 and one or two split votes in every search. The untrimmed offset of these 12 samples has a sigma of 6.03 mV, over the 5 mV of the stretch row, which is printed as missed and gates nothing. The 100-seed run of `make offset-statistics` gives 5.86 mV (`doc/crossings.rst`), also over the stretch limit, and the narrowest trim range, 26.2 mV, covers 4.5 times that sigma either way. The residue (the preamplifier output at the latch instant less its output at the trip point, signed toward the right decision) is at least 6.56 mV at code 32 and 3.41 mV at codes 0 and 63. In that run the Mf gate ports joined to the opposite outputs failed decisions_typical, the MSB source drawn at 16 units failed trim_range_down, and the majority of 8 failed logic_bench with 17 failures. The same MSB fault, aimed at trim_carry_step, stopped the model testbench at ss_cold, where the latch's +1 mV input no longer resolved before the latch reset (`doc/notes/model_bench_traps.rst`). With that input left out of the latch fit, a run of the model testbench under the fault at ss_cold gave a carry step of -18.83 mV and a step of 0.956 mV. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+The figures below come from the testbench logs of the same run unless stated. At tt the preamplifier gain is 11.7 dB, its bandwidth 736 MHz and its phase margin 79.3 degrees. The trim range is +33.6 mV and -34.6 mV with a step of 1.08 mV, and the trip point at code 32 is +0.57 mV. The step moves +3.7 % from -40 to 125 C at tt (scratch run). The noise estimate at tt and 125 C is 0.20 mV sampled, 0.32 mV preamplifier and 0.16 mV latch, 0.41 mV in all, at code 0. The trim search left 0.02 to 0.68 mV after trim over the 12 samples, with codes 24 to 42 and one or two split votes in every search. The untrimmed offset of these 12 samples has a sigma of 6.03 mV, over the 5 mV of the stretch row, which is printed as missed and gates nothing. The 100-seed run of `make offset-statistics` gives 5.86 mV (`doc/crossings.rst`), also over the stretch limit, and the narrowest trim range, 26.2 mV, covers 4.5 times that sigma either way. The residue (the preamplifier output at the latch instant less its output at the trip point, signed toward the right decision) is at least 6.56 mV at code 32 and 3.41 mV at codes 0 and 63. The four planted faults were caught in that run. The Mf gate ports joined to the opposite outputs made 4 errors in decisions_typical, and the majority of 8 made 17 failures in logic_bench, all in the cases that drive q directly. The MSB source drawn at 16 units left trim_range_down at 13.5 mV (ff_cold), and in the model testbench it turned the step at the MSB carry to between -12.5 and -19.1 mV and lowered the step to 0.80 mV at tt (1.08 mV drawn correctly), so trim_carry_step failed at every corner. In the run on eeb739c the same fault had stopped the model testbench at ss_cold, where the latch's +1 mV input no longer resolved before the latch reset, so it did not count as caught. Unresolved latch inputs now leave the fit and unresolved chain decisions count as a full delay error (`doc/notes/model_bench_traps.rst`). What is not met is listed in `signoff/pending`, which CI prints.
 
 ### Drawn blocks
 
@@ -96,7 +94,7 @@ The logic bench runs two testbenches of trim_sar in Icarus. The search testbench
 | The 12 samples of the transistor trim bench at tt on commit fa75acb (`tests/cases/trim_recorded_tt.csv`) | Within one code of the transistor's code, with noise off and on |
 | q driven with exactly 8, 9, 0 or 16 positive votes of 16 for each bit, the settle reads at the opposite level | Each trial code in turn, a bit kept on 9 votes and cleared on 8 |
 
-The run on commit eeb739c made 54,813 checks. One fails and is a listed miss (`tests/cases/logic_listed_misses.txt`), printed by the logic bench and kept out of its count: with noise on, the +15 mV case ends one code high and leaves 0.947 mV, over half a step plus one noise sigma (0.924 mV) and within the 1 mV limit, which the same case also checks. A majority of 16 taken 1.06 sigma from its level errs with a probability of about 1e-4, so the bound itself can be missed by a correct search. The model ends on the transistor's code in 8 of the 12 recorded samples with noise off, one code higher in samples 1, 9 and 11 and one lower in sample 7. With noise on, sample 7 also matches. The planted fault that keeps a bit on 8 votes fails 17 checks, all in the cases that drive q directly, since with noise a tied vote is rare.
+The CI run on commit 9cf27f2 made 54,813 checks. One fails and is a listed miss (`tests/cases/logic_listed_misses.txt`), printed by the logic bench and kept out of its count: with noise on, the +15 mV case ends one code high and leaves 0.947 mV, over half a step plus one noise sigma (0.924 mV) and within the 1 mV limit, which the same case also checks. A majority of 16 taken 1.06 sigma from its level errs with a probability of about 1e-4, so the bound itself can be missed by a correct search. The model ends on the transistor's code in 8 of the 12 recorded samples with noise off, one code higher in samples 1, 9 and 11 and one lower in sample 7. With noise on, sample 7 also matches. The planted fault that keeps a bit on 8 votes fails 17 checks, all in the cases that drive q directly, since with noise a tied vote is rare.
 
 The reset test starts with the clock running and every register and q unknown, asserts rst_n, and inspects code, trim_en and done at each clock edge and each output change from 1 ps after reset is asserted. It then releases reset with q still unknown, runs a search to done, and asserts reset again in the middle of a search. None of the 378 inspections found an unknown output.
 
@@ -136,10 +134,11 @@ Runs outside CI, with where their results go:
 
 ## Run time
 
-A cycle of the whole chain with the extracted core costs about 2.0 s of one core at tt (trim_range: 94 cycles in 186 s, measured with seven other simulations running), against 0.57 s on the first cut's schematics. The trim testbench takes about 230 cycles a mismatch sample. The model testbench takes 186 to 221 s a corner, its ngspice runs one after another, measured with three other corners running. The logic bench takes about 2 s, and the flow bench about 2 min on 2 cores (110 s of flow). The whole of `.ci/run` on commit fa75acb took 21 min 39 s on 8 cores (139 core minutes), of which the comparator's specification rows took 951 s and its two planted faults 318 s. On commit 061576c it took 24 min 5 s, with other simulations sharing the machine.
+A cycle of the whole chain with the extracted core costs about 2.0 s of one core at tt (trim_range: 94 cycles in 186 s, measured with seven other simulations running), against 0.57 s on the first cut's schematics. The trim testbench takes about 230 cycles a mismatch sample. The model testbench takes 186 to 221 s a corner, its ngspice runs one after another, measured with three other corners running. The logic bench takes about 2 s, and the flow bench about 2 min on 2 cores (110 s of flow). The whole of `.ci/run` on commit 9cf27f2 took 24 min 58 s on 8 cores, of which the comparator's rows took 928 s and its four planted faults 543 s.
 
 ## Documents
 
+- `doc/datasheet.rst` is the macro's reference manual, with its plots in `doc/plots/` (`make plots`).
 - `doc/design_review.rst` keeps the findings of the design review and the runs that cover them.
 - `doc/notes/` keeps a short note on each design failure met, with its cause and fix.
 - `doc/crossings.rst` keeps the runs at the crossings of the ranges and the offset statistics.
