@@ -48,11 +48,6 @@ def deck(title, header, cells, *parts):
     return "\n".join([title, f".include {header}", f".include {cells}", *parts, ".end", ""])
 
 
-def columns(path):
-    return {name.removeprefix("v(").removesuffix(")"): values
-            for name, values in trimlib.read_columns(path).items()}
-
-
 def bisection(name, low, high, steps, vdd, parameter="trip"):
     return trimlib.bisection(name, low, high, steps, vdd, [f"alterparam {parameter} = $&mid", "reset"], TRIP_READ,
                              "10p", STOP_STEP, STOP_STEPS)
@@ -204,7 +199,7 @@ def latch_deck(header, cells, common, resistance, capacitance, vdd, offset=None)
 
 
 def latch_delays(path, vdd):
-    data = columns(path)
+    data = trimlib.node_columns(path)
     values = latch_sequence()
     points = []
     for index in range(1, len(values)):
@@ -250,7 +245,7 @@ def chain_deck(header, cells, top, root, trip):
 
 
 def chain_delays(path, vdd):
-    data = columns(path)
+    data = trimlib.node_columns(path)
     times = data["time"]
     _, overdrives = chain_sequence()
     delays = {}

@@ -192,8 +192,7 @@ def trip_control(code, outp, outn, vdd):
 
 
 def search_result(path, vdd):
-    columns = {name.removeprefix("v(").removesuffix(")"): values
-               for name, values in trimlib.read_columns(path).items()}
+    columns = trimlib.node_columns(path)
     times = columns["time"]
     half = vdd / 2
 

@@ -193,6 +193,11 @@ def read_columns(path):
     return columns
 
 
+def node_columns(path):
+    """read_columns with v(node) headers named by their node."""
+    return {name.removeprefix("v(").removesuffix(")"): values for name, values in read_columns(path).items()}
+
+
 def sample(times, values, time):
     if not times or len(times) != len(values):
         raise ValueError("empty or uneven waveform")

@@ -19,11 +19,13 @@ class RecordError(Exception):
     pass
 
 
-def commit():
+def commit(excluded=()):
+    """The short hash of HEAD, marked where tracked files other than the excluded patterns differ."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0:
         raise RecordError("no git commit to name")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    paths = ["--", ".", *(f":(exclude){pattern}" for pattern in excluded)] if excluded else []
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", *paths], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 

@@ -10,6 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sweeps"))
+sys.path.insert(0, str(ROOT / "benches"))
+import trimlib  # noqa: E402
 from record import RecordError, commit, list_table  # noqa: E402
 
 OUT = ROOT / "build" / "trim_statistics"
@@ -20,7 +22,6 @@ OFFSET_SEED = 20260
 NOISE_SEED = 7
 BIN_MV = 0.25
 HISTOGRAM_MV = 1.5
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 PARAMETERS = {"TRIP32_MV": "trip32_mv", "STEP_MV": "step_mv", "NOISE_MV": "noise_mv",
               "PREAMP_GAIN": "preamp_gain", "PREAMP_LIMIT_MV": "preamp_limit_mv", "T0_NS": "t0_ns",
               "TAU_NS": "tau_ns", "SWING_MV": "swing_mv", "T_META_NS": "t_meta_ns"}
@@ -29,17 +30,11 @@ PARAMETERS = {"TRIP32_MV": "trip32_mv", "STEP_MV": "step_mv", "NOISE_MV": "noise
 def model_figures(path):
     if not path.is_file():
         raise RecordError(f"{path} is missing")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise RecordError(f"{match.group(1)} is not finite in {path}")
-            figures[match.group(1)] = value
-    missing = [name for name in PARAMETERS.values() if name not in figures]
-    if missing:
-        raise RecordError(f"{path} lacks {', '.join(missing)}")
+    figures = trimlib.parse_figures(path.read_text())
+    try:
+        trimlib.require(figures, PARAMETERS.values())
+    except ValueError as error:
+        raise RecordError(f"{path}: {error}") from None
     return figures
 
 

@@ -1,5 +1,4 @@
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "sweeps"))
+import record  # noqa: E402
+
 SIZE_IN = (6, 4)
 DPI = 100
 MAX_BYTES = 100_000
@@ -60,14 +62,11 @@ def netlist_words(out):
 
 
 def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise PlotError("no git commit to name")
-
     # the plots themselves change while make plots runs, so they do not count as changes
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                            ":(exclude)doc/plots/*.png"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+    try:
+        return record.commit(excluded=["doc/plots/*.png"])
+    except record.RecordError as error:
+        raise PlotError(str(error)) from None
 
 
 def figure(title, caption, heights=(1,)):

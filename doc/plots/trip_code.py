@@ -6,7 +6,10 @@ import re
 import sys
 from pathlib import Path
 
-from plotting import PlotError, commit, figure, main, netlist_words, number, run_conditions, save
+from plotting import ROOT, PlotError, commit, figure, main, netlist_words, number, run_conditions, save
+
+sys.path.insert(0, str(ROOT / "benches"))
+import modellib  # noqa: E402
 
 FIGURE = re.compile(r"^(code|trip_mv) = (\S+)\s*$")
 MIN_CODES = 3
@@ -53,16 +56,11 @@ def read_trips(bench_folder):
 
 def fit_line(trips):
     """Least-squares straight line through the trip points: (trip at code 0 in mV, step in mV a code)."""
-    codes = list(trips)
-    values = list(trips.values())
-    count = len(codes)
-    mean_code = sum(codes) / count
-    mean_value = sum(values) / count
-    spread = sum((code - mean_code) ** 2 for code in codes)
-    if spread == 0:
-        raise PlotError("the codes do not differ, so no line can be fitted")
-    step = sum((code - mean_code) * (value - mean_value) for code, value in zip(codes, values)) / spread
-    return mean_value - step * mean_code, step
+    try:
+        step, offset = modellib.line_fit(list(trips), list(trips.values()))
+    except ValueError as error:
+        raise PlotError(f"no line through the trip points: {error}") from None
+    return offset, step
 
 
 def draw(out, png):
