@@ -1,4 +1,4 @@
-preamp_margins: saturation margins of M1, M2 and Mf in the loaded preamp, codes 0, 32 and 63
+preamp_margins: saturation margins of M1, M2, Mf, the sinks and the loads in the loaded preamp, codes 0, 32 and 63
 .include ../cells/comparator.spice
 .include preamp_load.inc
 
@@ -24,6 +24,16 @@ foreach copy 0 1 2
   end
   foreach device xm2p xm2n xmfp xmfn
     let m = 1000*(abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+    echo "code $&code $device:"
+    echo "vds_margin_mv = $&m"
+  end
+  foreach device xmsp xmsn
+    let m = 1000*(abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
+    echo "code $&code $device:"
+    echo "vds_margin_mv = $&m"
+  end
+  foreach device xmlp xmln
+    let m = 1000*(abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
     echo "code $&code $device:"
     echo "vds_margin_mv = $&m"
   end
