@@ -23,8 +23,8 @@ The architecture was reviewed before design work by reviewers who had only the s
      - high
      - Every corner, code 32. Mf carries the M1, M2 and DAC currents, so gm1/gmf falls to 6 to 9.3 dB.
      - A sink at each summing node takes 30 µA, 10 µA below the 40 µA load alone, so Mf carries about the M1 current plus that side's DAC current and never starves. Each Mf has a res_high_po in its source, so the gain is about gm1 (1/gmf + RS).
-     - Row preamp_gain at every corner, preamp_margins (make margins).
-     - Met. Gain 10.59 dB (ss_cold) to 13.87 dB (ff_hot). The saturation margins are read on the schematic by make margins and make crossings, outside CI (R14).
+     - Row preamp_gain at every corner, row preamp_saturation at every corner (preamp_margins configuration, on the schematic).
+     - Gain met, 10.59 dB (ss_cold) to 13.87 dB (ff_hot). Saturation not met: on the schematic both Mf sit 44 mV inside triode at ff_hot at codes 0 and 63 (R19). The margins were read outside CI until row preamp_saturation put them in CI.
    * - R3
      - high
      - ss_hot, -400 mV then +2 mV. With M1's gate in the hold capacitance the time constant reaches 0.46 ns and the +2 mV sample can be held near -0.3 mV.
