@@ -47,9 +47,9 @@ test: unit signoff pending
 sim: build
 	signoff sim signoff/comparator.toml $(BENCH) --corner $(CORNER)
 
-# outside CI: saturation margins of the preamp's devices, read by instance name from the schematic
-margins: build
-	signoff sim sweeps/crossings.toml preamp_margins --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic
+# saturation margins of the preamp's devices at the five corners, read by instance name from the schematic
+margins:
+	signoff sim signoff/preamp_margins.toml preamp_margins --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5
 
 # outside CI: each block's shortest bench at the crossings of the ranges, and the untrimmed offset over
 # 100 seeds, both written under doc/
