@@ -10,9 +10,9 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # kit device centred at x y, gate contacts left without metal
-proc device {name model w nf x y {flip 0}} {
+proc device {name model w l nf x y {flip 0}} {
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l 0.15 nf $nf guard 0 viagate 0
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0 viagate 0
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move to [expr {$x - ($x2 - $x1) / 400.0}]um [expr {$y - ($y2 - $y1) / 400.0}]um
@@ -44,6 +44,16 @@ proc gate {x y dir {via 1}} {
     if {$via} {via1 $x [expr {$y + $dir * 0.045}]}
 }
 
+# poly contact with metal1 at x y, joined in poly to the gate pads at x_pad
+proc tap_gate {x y x_pad} {
+    rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect poly $x [expr {$y - 0.165}] $x_pad [expr {$y + 0.165}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
+}
+
 proc pin {name layer x y} {
     box ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
@@ -53,7 +63,7 @@ proc track {y x1 x2} {rect m2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]}
 proc column {x y1 y2} {rect m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2}
 proc riser {x y1 y2} {rect m2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2}
 proc strap {x y1 y2} {rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2}
-proc gateline {x y1 y2} {rect poly [expr {$x - 0.075}] $y1 [expr {$x + 0.075}] $y2}
+proc wire {y x1 x2} {rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]}
 
 # tap strip under a supply rail on metal1 and metal2
 proc rail {contact diffusion half y} {
@@ -66,196 +76,214 @@ proc rail {contact diffusion half y} {
     rect m2 -$half [expr {$y - 0.2}] $half [expr {$y + 0.2}]
 }
 
-# row centres: tail, input pair, nmos of the cross-coupled pair, pmos and precharge, kickback pmos
-set y0 1.2
-set y1 4.15
-set y2 6.55
-set y3 9.55
-set y4 11.75
-set top 12.95
-set half 5.65
+# row centres: tail, input pair, nmos of the regenerating pairs, their pmos, kickback pmos
+set yt 1.7
+set yp 5.44
+set yn 8.85
+set ym 11.9
+set yk 14.65
+set top 16.15
+set half 7.1
 
-# the ABBA pair has ds on its outer drains and dr on its inner ones. ds leaves the pair upwards and dr
-# downwards on equal metal, and a vss shield keeps the tail device's clk off the dr track, because
-# unequal wiring on ds and dr, on the inputs or on the outputs moved the trip point by several mV.
-set tds [expr {$y1 + 1.28}]
-set tdr [expr {$y1 - 1.28}]
-set tout_s [expr {$y2 + 1.3}]
-set tout_r [expr {$y2 + 1.7}]
+# gate pads between the nmos and pmos rows, and the 1 um pmos aligned with the row's lower edge
+set ygap 10.375
+set ynarrow [expr {$ym - 0.5}]
 
-# tail device and tail precharge
-device xm0 nfet_01v8 1 4 0 $y0
-device xm21 pfet_01v8 0.5 2 0 $y3
+# tracks across the pair: dr below, tail, ds above, each input outside them with a vss shield beyond
+set tdr [expr {$yp - 0.6}]
+set tds [expr {$yp + 0.6}]
+set tinp [expr {$yp - 1.57}]
+set tinn [expr {$yp + 1.57}]
+set tclk [expr {$yt + 1.32}]
+set shield_low [expr {$yp - 1.99}]
+set shield_high [expr {$yp + 1.99}]
+
+# each output crosses to the far side's gates over the nmos row, on the lower track on its own side
+# and the upper track on the far side
+set tlow 8.3
+set thigh 8.7
+set tsource 9.4
+set tvss 9.3
+set tvdd [expr {$ynarrow + 0.3}]
+set tpre [expr {$ynarrow + 0.865}]
+
+# tail device, tail precharge, and the middle of the ABBA pair: both xm2 fingers about tail
+device xm0 nfet_01v8 2 0.15 4 0 $yt
+device xm21 pfet_01v8 1 0.15 2 0 $ynarrow
+device xpair_b nfet_01v8 2.5 0.3 2 0 $yp
 
 foreach s {-1 1} side {s r} {
-    set flip [expr {$s > 0}]
+    # an xm1 finger on its own diffusion at each end of the pair, with tail outside, then a dummy
+    device xpair_a_$side nfet_01v8 2.5 0.3 1 [expr {$s * 1.445}] $yp
+    device xdummy_$side nfet_01v8 2.5 0.3 1 [expr {$s * 2.595}] $yp
 
-    # input pair as ABBA, each half with its dummy
-    device xpair_$side nfet_01v8 1 2 [expr {$s * 0.76}] $y1 $flip
-    device xdummy_$side nfet_01v8 1 1 [expr {$s * 2.02}] $y1
+    # regenerating nmos, then the nmos of both output inverters
+    device xn_$side nfet_01v8 2 0.25 1 [expr {$s * 2.81}] $yn
+    device xmid_n_$side nfet_01v8 0.5 0.15 1 [expr {$s * 4.86}] [expr {$yn + 0.75}]
+    device xout_n_$side nfet_01v8 1 0.15 1 [expr {$s * 6.08}] [expr {$yn + 0.5}]
 
-    # cross-coupled nmos, then the nmos of both output inverters
-    device xn_$side nfet_01v8 1 2 [expr {$s * 2.22}] $y2 $flip
-    device xmid_n_$side nfet_01v8 0.5 1 [expr {$s * 3.78}] [expr {$y2 + 0.25}]
-    device xout_n_$side nfet_01v8 1 1 [expr {$s * 4.82}] $y2
-
-    # cross-coupled pmos with output and internal node precharge, then the inverters' pmos
-    device xp_$side pfet_01v8 1 4 [expr {$s * 2.04}] $y3 $flip
-    device xmid_p_$side pfet_01v8 1 1 [expr {$s * 3.78}] $y3
-    device xout_p_$side pfet_01v8 1 2 [expr {$s * 5.04}] $y3 $flip
+    # internal node precharge, regenerating pmos, output precharge, the inverters' pmos
+    device xpre_d_$side pfet_01v8 1 0.15 1 [expr {$s * 1.26}] $ynarrow
+    device xp_$side pfet_01v8 2 0.15 1 [expr {$s * 2.86}] $ym
+    device xpre_o_$side pfet_01v8 1 0.15 1 [expr {$s * 3.86}] $ynarrow
+    device xmid_p_$side pfet_01v8 1 0.15 1 [expr {$s * 4.86}] $ynarrow
+    device xout_p_$side pfet_01v8 2 0.15 1 [expr {$s * 6.08}] $ym
 
     # kickback cancellation
-    device xkick_$side pfet_01v8 1 4 [expr {$s * 1.94}] $y4 $flip
+    device xkick_$side pfet_01v8 1 0.15 4 [expr {$s * 1.24}] $yk [expr {$s > 0}]
 }
 
 # wells and taps
-rect nwell -5.85 [expr {$y3 - 1.05}] 5.85 [expr {$top + 0.3}]
+rect nwell -7.3 10.4 7.3 [expr {$top + 0.3}]
 rail psc psd $half 0
 rail nsc nsd $half $top
 
-# gates joined in poly, through the channel where a pmos sits above an nmos
-rect poly -0.795 [expr {$y0 + 0.61}] 0.885 [expr {$y0 + 0.94}]
-rect poly -0.315 [expr {$y3 + 0.36}] 0.405 [expr {$y3 + 0.735}]
+# tail device: vss down to the rail, tail up to its column, clk on the joined upper gate pads
+# the kit generator puts the gate pads of 0.15 um fingers at alternate ends, so the fingers of such
+# a device are joined by a poly strap over their ends
+rect poly -0.885 [expr {$yt + 1.11}] 0.885 [expr {$yt + 1.44}]
+foreach x {-0.96 0 0.96} {strap $x 0 [expr {$yt - 0.9}]}
+foreach x {-0.48 0.48} {via1 $x [expr {$yt + 0.55}]}
+track [expr {$yt + 0.55}] -0.48 0.48
+via2 0 [expr {$yt + 0.55}]
+gate -0.24 [expr {$yt + 1.275}] 1
+gate 0.72 [expr {$yt + 1.275}] 1
+track $tclk -2.4 2.4
+
+# pair: tail across the middle, ds and dr tracks of equal length, inputs on tracks of equal length
+track $yp -1.74 1.74
+via1 0 $yp
+via2 0 $yp
+track $tds -1.15 1.15
+via2 -1.04 $tds
+track $tdr -1.15 1.15
+via2 1.04 $tdr
+track $tinp -1.7 1.445
+track $tinn -1.445 1.7
+via2 -1.7 $tinp
+via2 1.7 $tinn
+
+# vss shields between the clk track and inp, and above inn at the same distance
+track $shield_low -3.55 3.55
+track $shield_high -3.55 3.55
+
+# cross-coupling: the outputs swap tracks at the axis, out_s passing under out_r in metal1, so that
+# each sees the same neighbours as the other's mirror image
+via1 -3.08 $tlow
+track $tlow -3.08 -0.75
+via1 -0.75 $tlow
+wire $tlow -0.75 0.3
+rect m1 0.17 [expr {$tlow - 0.115}] 0.43 $thigh
+via1 0.3 $thigh
+track $thigh 0.3 2.06
+via1 2.06 $thigh
+via1 3.08 $tlow
+track $tlow -0.3 3.08
+riser -0.3 $tlow $thigh
+track $thigh -2.06 -0.3
+via1 -2.06 $thigh
+
+# pmos row: supply across, clk to the precharge gates above, the two gates of xm21 joined
+track $tvdd -6.8 6.8
+track $tpre -3.86 3.86
+stack 0 [expr {$ynarrow - 0.22}]
+foreach x {-0.48 0.48} {via1 $x $tvdd}
+rect poly -0.405 [expr {$ynarrow + 0.6}] 0.405 [expr {$ynarrow + 0.985}]
+gate 0.24 [expr {$ynarrow + 0.82}] 1
+
+# kickback pmos: every diffusion on clk
+foreach x {-2.2 -1.72 -1.24 -0.76 -0.28 0.28 0.76 1.24 1.72 2.2} {via1 $x $yk}
+track $yk -2.4 2.4
+
+# columns: tail, ds and dr, inputs, clk
+column 0 [expr {$yt + 0.55}] [expr {$ynarrow - 0.22}]
+
 foreach s {-1 1} {
-    rect poly [expr {$s * 2.535}] [expr {$y2 + 0.61}] [expr {$s * 1.815}] [expr {$y2 + 0.94}]
-    rect poly [expr {$s * 2.925}] [expr {$y3 - 0.61}] [expr {$s * 2.205}] [expr {$y3 - 0.985}]
-    gateline [expr {$s * 2.4}] [expr {$y2 + 0.9}] [expr {$y3 - 0.9}]
-    gateline [expr {$s * 3.78}] [expr {$y2 + 0.9}] [expr {$y3 - 0.9}]
-    gateline [expr {$s * 4.82}] [expr {$y2 + 0.9}] [expr {$y3 - 0.9}]
-    rect poly [expr {$s * 1.875}] [expr {$y3 + 0.61}] [expr {$s * 1.155}] [expr {$y3 + 0.985}]
-    rect poly [expr {$s * 5.445}] [expr {$y3 - 0.61}] [expr {$s * 4.725}] [expr {$y3 - 0.985}]
-    rect poly [expr {$s * 2.825}] [expr {$y4 - 0.61}] [expr {$s * 1.145}] [expr {$y4 - 0.985}]
-}
+    # pair: each ds diffusion faces a dr diffusion across the gap between the islands
+    via1 [expr {$s * 1.74}] $yp
+    via1 [expr {$s * 1.15}] $tds
+    via1 [expr {$s * 0.59}] $tdr
+    gate [expr {$s * 1.445}] [expr {$yp - 1.525}] -1
+    gate [expr {$s * 0.295}] [expr {$yp + 1.525}] 1
 
-# tail device: vss below, tail above, clk on the gates
-foreach x {-0.96 0 0.96} {via1 $x [expr {$y0 - 0.21}]}
-track [expr {$y0 - 0.21}] -4.3 4.3
-foreach x {-0.48 0.48} {via1 $x [expr {$y0 + 0.21}]}
-track [expr {$y0 + 0.21}] -0.48 0.48
-via2 0 [expr {$y0 + 0.21}]
-gate -0.24 [expr {$y0 + 0.775}] 1
-track [expr {$y0 + 0.82}] -2.42 2.42
-
-# input pair: tail across the row, ds and dr tracks of equal length, shield under dr
-track $y1 -1.24 1.24
-via2 0 $y1
-track $tds -1.24 1.24
-via2 -1.08 $tds
-track $tdr -1.24 1.24
-via2 1.08 $tdr
-track [expr {$y1 - 1.7}] -2.2 2.2
-
-# inputs on tracks of equal length
-track [expr {$y1 - 0.82}] -1.7 1.24
-track [expr {$y1 + 0.82}] -1.24 1.7
-
-# cross-coupling: each output runs to the far side's gates and drops to them in metal1
-gate 1.98 [expr {$y2 + 0.775}] 1 0
-strap 1.98 [expr {$y2 + 0.9}] $tout_s
-via1 1.98 $tout_s
-track $tout_s -2.7 1.98
-gate -1.98 [expr {$y2 + 0.775}] 1 0
-strap -1.98 [expr {$y2 + 0.9}] $tout_r
-via1 -1.98 $tout_r
-track $tout_r -1.98 2.7
-
-# tail precharge, supply across the pmos row, clk to the precharge gates
-stack 0 [expr {$y3 - 0.21}]
-via1 -0.48 [expr {$y3 + 0.1}]
-via1 0.48 [expr {$y3 + 0.1}]
-track [expr {$y3 + 0.21}] -5.52 5.52
-gate 0.24 [expr {$y3 + 0.57}] 1 0
-strap 0.24 [expr {$y3 + 0.6}] [expr {$y3 + 0.865}]
-via1 0.24 [expr {$y3 + 0.865}]
-track [expr {$y3 + 0.865}] -2.42 2.42
-track [expr {$y4 - 0.21}] -2.9 2.9
-
-# tail column
-column 0 [expr {$y0 + 0.21}] [expr {$y3 - 0.21}]
-
-foreach s {-1 1} {
-    # pair
-    via1 [expr {$s * 0.76}] $y1
-    strap [expr {$s * 1.24}] $y1 $tds
-    via1 [expr {$s * 1.24}] $tds
-    strap [expr {$s * 0.28}] $y1 $tdr
-    via1 [expr {$s * 0.28}] $tdr
-    gate [expr {$s * 1.0}] [expr {$y1 - 0.775}] -1
-    gate [expr {$s * 0.52}] [expr {$y1 + 0.775}] 1
-
-    # dummies shorted to vss above and below, the shield tied to them
-    rect m1 [expr {$s * 1.685}] [expr {$y1 - 0.98}] [expr {$s * 2.355}] [expr {$y1 + 0.98}]
+    # dummies covered in metal1 and tied to the lower shield, which the vss risers join to the rail
+    rect m1 [expr {$s * 2.185}] [expr {$yp - 2.15}] [expr {$s * 3.005}] [expr {$yp + 1.73}]
     foreach dir {-1 1} {
-        rect mcon [expr {$s * 2.02 - 0.085}] [expr {$y1 + $dir * 0.69}] [expr {$s * 2.02 + 0.085}] [expr {$y1 + $dir * 0.86}]
-        rect m1 [expr {$s * 1.685}] [expr {$y1 + $dir * 0.3}] [expr {$s * 4.43}] [expr {$y1 + $dir * 0.98}]
-        via1 [expr {$s * 4.3}] [expr {$y1 + $dir * 0.82}]
+        rect mcon [expr {$s * 2.595 - 0.085}] [expr {$yp + $dir * 1.44}] [expr {$s * 2.595 + 0.085}] [expr {$yp + $dir * 1.61}]
     }
-    strap [expr {$s * 2.2}] [expr {$y1 - 0.9}] [expr {$y1 - 1.7}]
-    via1 [expr {$s * 2.2}] [expr {$y1 - 1.7}]
+    via1 [expr {$s * 2.595}] $shield_low
+    riser [expr {$s * 3.55}] 0 [expr {$tvss + 0.13}]
 
-    # cross-coupled nmos: drains up to the pmos drains, sources to the pair
-    via1 [expr {$s * 2.7}] [expr {$y2 + 0.21}]
-    via1 [expr {$s * 1.74}] [expr {$y2 + 0.21}]
-    track [expr {$y2 + 0.21}] [expr {$s * 2.7}] [expr {$s * 1.74}]
-    riser [expr {$s * 2.7}] [expr {$y2 + 0.21}] [expr {$y3 - 0.21}]
-    via1 [expr {$s * 2.22}] [expr {$y2 - 0.21}]
-    track [expr {$y2 - 0.21}] [expr {$s * 2.22}] [expr {$s * 1.08}]
-    via2 [expr {$s * 1.08}] [expr {$y2 - 0.21}]
+    # gate pads of each nmos and the pmos above it joined between the rows
+    rect poly [expr {$s * 2.645}] [expr {$yn + 1.11}] [expr {$s * 3.025}] [expr {$ym - 1.155}]
+    foreach x {4.86 6.08} {
+        rect poly [expr {$s * $x - 0.165}] [expr {$yn + 1.11}] [expr {$s * $x + 0.165}] [expr {$ym - 1.155}]
+    }
 
-    # output inverters: mid on the inner column, sb or rb on the outer one
-    stack [expr {$s * 3.56}] [expr {$y2 + 0.25}]
-    rect m1 [expr {$s * 4.6}] [expr {$y2 + 0.04}] [expr {$s * 4.0}] [expr {$y2 + 0.36}]
-    stack [expr {$s * 5.04}] [expr {$y2 + 0.21}]
-    via1 [expr {$s * 4.3}] [expr {$y2 + 0.2}]
-    riser [expr {$s * 4.3}] 0 [expr {$y2 + 0.2}]
-    gate [expr {$s * 3.78}] [expr {$y2 + 0.775}] 1
-    track [expr {$y2 + 0.82}] [expr {$s * 3.78}] [expr {$s * 2.7}]
-    gate [expr {$s * 5.28}] [expr {$y3 - 0.82}] -1
-    track [expr {$y3 - 0.865}] [expr {$s * 5.28}] [expr {$s * 3.56}]
-    via2 [expr {$s * 3.56}] [expr {$y3 - 0.865}]
+    # regenerating pair: gates taken below the nmos, drains joined between the rows
+    tap_gate [expr {$s * 2.06}] [expr {$yn - 1.275}] [expr {$s * 2.81}]
+    strap [expr {$s * 2.06}] [expr {$yn - 1.435}] [expr {$thigh + 0.16}]
+    strap [expr {$s * 3.08}] [expr {$yn + 0.9}] [expr {$ym - 0.9}]
+    via1 [expr {$s * 2.54}] $tsource
+    track $tsource [expr {$s * 2.54}] [expr {$s * 1.04}]
+    via2 [expr {$s * 1.04}] $tsource
 
-    # pmos row: drains and precharge on the lower track, vdd on the upper one
-    via1 [expr {$s * 3.0}] [expr {$y3 - 0.21}]
-    via1 [expr {$s * 2.04}] [expr {$y3 - 0.21}]
-    track [expr {$y3 - 0.21}] [expr {$s * 3.0}] [expr {$s * 2.04}]
-    stack [expr {$s * 1.08}] [expr {$y3 - 0.21}]
-    stack [expr {$s * 3.56}] [expr {$y3 - 0.21}]
-    stack [expr {$s * 5.04}] [expr {$y3 - 0.21}]
-    foreach x {1.56 2.52 4.0 4.56 5.52} {via1 [expr {$s * $x}] [expr {$y3 + 0.21}]}
-    riser [expr {$s * 4.0}] [expr {$y3 + 0.21}] $top
-    gate [expr {$s * 1.32}] [expr {$y3 + 0.82}] 1
+    # output precharge drain and the first inverter's gate on the output
+    strap [expr {$s * 3.64}] $ygap [expr {$ynarrow - 0.3}]
+    wire $ygap [expr {$s * 3.08}] [expr {$s * 4.42}]
+    tap_gate [expr {$s * 4.42}] $ygap [expr {$s * 4.86}]
 
-    # kickback pmos: every diffusion on clk, gate on the input
-    foreach x {0.98 1.46 1.94 2.42 2.9} {via1 [expr {$s * $x}] [expr {$y4 - 0.21}]}
-    gate [expr {$s * 1.7}] [expr {$y4 - 0.82}] -1
-    via2 [expr {$s * 1.7}] [expr {$y4 - 0.865}]
+    # first inverter's drain to the second inverter's gate, then sb or rb
+    strap [expr {$s * 5.08}] [expr {$yn + 0.65}] [expr {$ynarrow - 0.3}]
+    wire $ygap [expr {$s * 5.08}] [expr {$s * 5.58}]
+    tap_gate [expr {$s * 5.58}] $ygap [expr {$s * 6.08}]
+    strap [expr {$s * 6.3}] [expr {$yn + 0.65}] [expr {$ym - 0.9}]
+    stack [expr {$s * 6.3}] $ygap
+    column [expr {$s * 6.3}] [expr {$ygap - 0.45}] [expr {$ygap + 0.45}]
 
-    # columns: ds or dr, clk, inputs, mid, sb or rb
-    # ds and dr both start at the dr track and both inputs at the lower input track, to match their metal
-    column [expr {$s * 1.08}] $tdr [expr {$y3 - 0.21}]
-    via2 [expr {$s * 2.42}] [expr {$y0 + 0.82}]
-    via2 [expr {$s * 2.42}] [expr {$y3 + 0.865}]
-    via2 [expr {$s * 2.42}] [expr {$y4 - 0.21}]
-    column [expr {$s * 2.42}] [expr {$y0 + 0.82}] [expr {$y4 - 0.21}]
-    via2 [expr {$s * 1.7}] [expr {$y1 + $s * 0.82}]
-    column [expr {$s * 1.7}] [expr {$y1 - 0.82}] [expr {$y4 - 0.865}]
-    column [expr {$s * 3.56}] [expr {$y2 + 0.25}] [expr {$y3 - 0.21}]
-    column [expr {$s * 5.04}] [expr {$y2 + 0.21}] [expr {$y3 - 0.21}]
+    # nmos sources to the vss track
+    strap [expr {$s * 4.64}] [expr {$tvss - 0.16}] [expr {$yn + 0.65}]
+    via1 [expr {$s * 4.64}] $tvss
+    via1 [expr {$s * 5.86}] $tvss
+    track $tvss [expr {$s * 3.55}] [expr {$s * 5.86}]
+
+    # pmos row: ds or dr precharge, supply, clk gates
+    stack [expr {$s * 1.04}] [expr {$ynarrow - 0.22}]
+    foreach x {1.48 2.64 4.08 4.64 5.86} {via1 [expr {$s * $x}] $tvdd}
+    riser [expr {$s * 6.8}] $tvdd $top
+    gate [expr {$s * 1.26}] [expr {$ynarrow + 0.82}] 1
+    gate [expr {$s * 3.86}] [expr {$ynarrow + 0.82}] 1
+
+    # kickback pmos: gate pads joined below, input on the gate
+    rect poly [expr {$s * 0.355}] [expr {$yk - 0.985}] [expr {$s * 2.125}] [expr {$yk - 0.6}]
+    gate [expr {$s * 1.0}] [expr {$yk - 0.82}] -1
+    track [expr {$yk - 0.865}] [expr {$s * 1.0}] [expr {$s * 1.7}]
+    via2 [expr {$s * 1.7}] [expr {$yk - 0.865}]
+
+    # columns for ds or dr, the inputs and clk
+    # ds and dr both cross the two input tracks, and both inputs start at the lower one, so that their
+    # couplings match
+    column [expr {$s * 1.04}] $shield_low [expr {$ynarrow - 0.22}]
+    column [expr {$s * 1.7}] $tinp [expr {$yk - 0.865}]
+    via2 [expr {$s * 2.4}] $tclk
+    via2 [expr {$s * 2.4}] $tpre
+    via2 [expr {$s * 2.4}] $yk
+    column [expr {$s * 2.4}] $tclk $yk
 }
 
 # ports and the nets that benches probe
-pin vss m2 0 0
-pin vdd m2 0 $top
-pin clk m3 -2.42 [expr {$y1 + 1.3}]
-pin inp m3 -1.7 [expr {$y2 + 1.0}]
-pin inn m3 1.7 [expr {$y2 + 1.0}]
-pin sb m3 -5.04 [expr {$y2 + 1.0}]
-pin rb m3 5.04 [expr {$y2 + 1.0}]
-pin out_s m2 -2.7 [expr {$y2 + 1.1}]
-pin out_r m2 2.7 [expr {$y2 + 1.1}]
-pin ds m3 -1.08 [expr {$y2 + 1.1}]
-pin dr m3 1.08 [expr {$y2 + 1.1}]
-pin tail m3 0 [expr {$y2 + 1.1}]
+pin vss m2 0 0.17
+pin vdd m2 0 [expr {$top + 0.17}]
+pin clk m3 -2.4 [expr {$yp + 1.0}]
+pin inp m3 -1.7 [expr {$yp + 3.0}]
+pin inn m3 1.7 [expr {$yp + 3.0}]
+pin sb m3 -6.3 [expr {$ygap + 0.155}]
+pin rb m3 6.3 [expr {$ygap + 0.155}]
+pin out_s m1 -3.08 $ygap
+pin out_r m1 3.08 $ygap
+pin ds m3 -1.04 [expr {$yp + 3.0}]
+pin dr m3 1.04 [expr {$yp + 3.0}]
+pin tail m3 0 [expr {$yp + 3.0}]
 
 gds write latch.gds
 quit -noprompt

@@ -18,3 +18,5 @@ ff_cold -3.41 mV     -0.41 mV
 ======= ============ ========
 
 The dummies' metal1 also first formed a ring around a 0.13 µm² hole, under the 0.14 µm² minimum hole area of the kit's KLayout deck (m1.7). Each dummy is now covered in solid metal1.
+
+This drawing was replaced when the pair grew, and the redraw met the same kind of offset (Latch redraw offset from the dummies and the output crossing).
