@@ -1,4 +1,4 @@
-preamp_margins: saturation margins of M1, M2, Mf, the sinks and the loads in the loaded preamp, codes 0, 32 and 63
+preamp_margins: saturation margins of the preamp's devices and the trim dac's sinks in the loaded preamp, codes 0, 32 and 63
 .include ../cells/comparator.spice
 .include preamp_load.inc
 
@@ -17,23 +17,32 @@ op
 * one instance a code: xc0 at code 0, xc1 at 32, xc2 at 63
 foreach copy 0 1 2
   let code = 32*$copy - floor($copy/2)
+
+  * preamp, by model
   foreach device xm1p xm1n
     let m = 1000*(abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
     echo "code $&code $device:"
     echo "vds_margin_mv = $&m"
   end
-  foreach device xm2p xm2n xmfp xmfn
+  foreach device xm2p xm2n
     let m = 1000*(abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
     echo "code $&code $device:"
     echo "vds_margin_mv = $&m"
   end
-  foreach device xmsp xmsn
+  foreach device xmfp xmfn xmsp xmsn
     let m = 1000*(abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
     echo "code $&code $device:"
     echo "vds_margin_mv = $&m"
   end
-  foreach device xmlp xmln
+  foreach device xmt xmlp xmln
     let m = 1000*(abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xc{$copy}.xp.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
+    echo "code $&code $device:"
+    echo "vds_margin_mv = $&m"
+  end
+
+  * trim dac sinks and their cascodes
+  foreach device xmu0 xmu1 xmu2 xmu3 xmu4 xmu5 xmuhb xmc0 xmc1 xmc2 xmc3 xmc4 xmc5 xmch
+    let m = 1000*(abs(@m.xc{$copy}.xd.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xc{$copy}.xd.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
     echo "code $&code $device:"
     echo "vds_margin_mv = $&m"
   end

@@ -1,12 +1,12 @@
-trim_dac_steps: differential output current at every code, outputs held at the preamplifier summing-node bias
+trim_dac_steps: differential output current at every code, outputs held at the preamplifier output level
 .include ../cells/bias.spice
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias vtail vload vdac vcg vdd 0 bias
+xbias ibias vtail vload vcasc vcg vdd 0 bias
 
-* outputs held at 0.6 V, current monitors
-vhold hold 0 0.6
+* outputs held at 1.0 V, the lowest output level at rest over the corners, current monitors
+vhold hold 0 1.0
 vmp outp hold 0
 vmn outn hold 0
 
@@ -19,7 +19,7 @@ vt1 trim1 0 0
 vt0 trim0 0 0
 ven trim_en 0 0
 
-xdut trim5 trim4 trim3 trim2 trim1 trim0 trim_en outp outn vdac vdd 0 trim_dac
+xdut trim5 trim4 trim3 trim2 trim1 trim0 trim_en outp outn ibias vcasc vdd 0 trim_dac
 
 .control
 set num_threads=1
@@ -28,7 +28,7 @@ let idiff = vector(64)
 let level = 0
 let code = 0
 
-* idiff rises with the code, since a set bit steers its unit to outn
+* idiff rises with the code, since a set bit sinks its current from outp
 while code lt 64
   let level = supply*(floor(code/32) - 2*floor(code/64))
   alter vt5 dc = $&level
