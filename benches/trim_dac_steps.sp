@@ -1,9 +1,10 @@
 trim_dac_steps: differential output current at every code, outputs held at the preamplifier summing-node bias
-.include ../cells/bias.spice
-
 vdd vdd 0 {vdd}
-ibias vdd ibias 10u
-xbias ibias vtail vload vdac vcg vdd 0 bias
+
+* unit gate from one unit finger at I_u, cascode gate held
+iunit vdd ugate 0.55u
+xunit ugate ugate 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vcasc vcasc 0 1.0
 
 * outputs held at 0.6 V, current monitors
 vhold hold 0 0.6
@@ -19,7 +20,7 @@ vt1 trim1 0 0
 vt0 trim0 0 0
 ven trim_en 0 0
 
-xdut trim5 trim4 trim3 trim2 trim1 trim0 trim_en outp outn vdac vdd 0 trim_dac
+xdut trim5 trim4 trim3 trim2 trim1 trim0 trim_en outp outn ugate vcasc vdd 0 trim_dac
 
 .control
 set num_threads=1

@@ -1,36 +1,45 @@
-# source array, top row first, ringed by dummies when drawn
-# 0 to 5: unit finger of that bit, a and b: the two half-unit fingers (XMUHa, XMUHb),
-# i: idle unit (XMUD), .: dummy
+# device sizes, as in the schematic
+set unit_width 1
+set unit_length 2
+set cascode_length 0.5
+set switch_length 0.15
+set buffer_length 0.15
+set buffer_width {p 0.84 n 0.42}
+set cascode_width {0 0.42 1 0.42 2 0.5 3 1 4 2 5 4 h 0.42 d 0.42}
+set switch_width {0 0.42 1 0.42 2 0.42 3 0.42 4 0.6 5 1 h 0.42 d 0.42}
+
+# slices left to right, each a cascode over a switch pair: code input, cascode gate and source,
+# switch gates on the outp and outn sides (t follows the input, tb is its complement).
+# d is the idle copy of the half unit, with its cascode gate and source on vss
+set slices {
+    {0 trim0 vcasc c0 t tb}
+    {1 trim1 vcasc c1 t tb}
+    {2 trim2 vcasc c2 t tb}
+    {3 trim3 vcasc c3 t tb}
+    {4 trim4 vcasc c4 t tb}
+    {5 trim5 vcasc c5 t tb}
+    {h trim_en vcasc ch tb t}
+    {d trim_en vss vss t tb}
+}
+
+# unit array, top row first, ringed by dummies when drawn
+# 0 to 5: unit finger of that bit, a and b: the two half-unit fingers (XMUHa, XMUHb), .: dummy
 set plan {
     {. 5 4 5 4 5 4 5 4 5 .}
     {5 3 5 3 5 a 5 3 5 3 5}
-    {. 4 5 4 2 i 4 5 4 5 .}
+    {. 4 5 4 2 . 4 5 4 5 .}
     {. 5 2 5 1 0 1 5 2 5 .}
     {. 5 4 5 4 . 2 4 5 4 .}
     {5 3 5 3 5 b 5 3 5 3 5}
     {. 5 4 5 4 5 4 5 4 5 .}
 }
 
-# switches and code buffers, left to right
-# each switch: width, gate (t follows the pin, tb is its complement), drain, source
-# the first switch of a pair has its drain on the left
-set groups {
-    {trim0 {{0.42 tb outn c0} {0.42 t outp c0}}}
-    {trim1 {{0.42 tb outn c1} {0.42 t outp c1}}}
-    {trim2 {{0.5 tb outn c2} {0.5 t outp c2}}}
-    {trim3 {{1 tb outn c3} {1 t outp c3}}}
-    {trim4 {{2 tb outn c4} {2 t outp c4}}}
-    {trim5 {{4 tb outn c5} {4 t outp c5}}}
-    {trim_en {{0.42 tb outn cd} {0.42 t outp cd} {0.42 tb outp ch} {0.42 t outn ch}}}
-}
-
 proc finger {symbol} {
     switch -- $symbol {
-        . {return {vdd vdd vdd}}
-        i {return {vdd vdd cd}}
-        a {return {vdac vdd chm}}
+        . {return {vss vss vss}}
+        a {return {vdac vss chm}}
         b {return {vdac chm ch}}
-        default {return [list vdac vdd c$symbol]}
+        default {return [list vdac vss c$symbol]}
     }
 }
 
@@ -58,6 +67,17 @@ proc via1 {x y} {
 proc via2 {x y} {
     box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
     sky130::via2_draw
+}
+
+proc mcon {x y} {
+    box values [um [expr {$x - 0.085}]] [um [expr {$y - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$y + 0.085}]]
+    sky130::mcon_draw vert
+}
+
+proc tap_line {diffusion contact y x1 x2} {
+    rect $diffusion $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
 }
 
 proc pin {name layer x y {index ""}} {
@@ -113,16 +133,14 @@ load trim_dac
 units internal
 snap internal
 box 0 0 0 0
-set unit [master pfet_01v8 pfet w 1 l 2 topc 1 botc 0]
-set buffer_p [master pfet_01v8 pfet w 0.84 l 0.15 topc 0 botc 1]
-set buffer_n [master nfet_01v8 nfet w 0.42 l 0.15 topc 1 botc 0]
-foreach group $groups {
-    foreach switch [lindex $group 1] {
-        set width [lindex $switch 0]
-        if {![info exists switch_master($width)]} {
-            set switch_master($width) [master pfet_01v8 pfet w $width l 0.15 topc 0 botc 1]
-        }
-    }
+set unit [master nfet_01v8 nfet w $unit_width l $unit_length topc 1 botc 0]
+set buffer_p [master pfet_01v8 pfet w [dict get $buffer_width p] l $buffer_length topc 0 botc 1]
+set buffer_n [master nfet_01v8 nfet w [dict get $buffer_width n] l $buffer_length topc 1 botc 0]
+foreach width [lsort -unique -real [dict values $cascode_width]] {
+    set cascode($width) [master nfet_01v8 nfet w $width l $cascode_length topc 1 botc 0]
+}
+foreach width [lsort -unique -real [dict values $switch_width]] {
+    set switch($width) [master nfet_01v8_lvt nfetlvt w $width l $switch_length topc 0 botc 1]
 }
 
 # common centroid check
@@ -150,24 +168,31 @@ foreach bit {0 1 2 3 4 5} {
     }
 }
 
-# floor plan, in um
+# floor plan, in um, from the bottom: code buffers, vdd rail, output straps, switches, cascodes,
+# vcasc strap and the unit array
 set pitch 3.0
 set track_pitch 0.56
 set buffer_pitch 1.1
+set slice_pitch 3.0
+set strap_space 0.5
 set nfet_top 0.92
 set tb_y 1.58
 set t_y 2.03
 set well_bottom 1.4
 set pfet_bottom 2.82
-set widest 0
-foreach group $groups {
-    foreach switch [lindex $group 1] {set widest [expr {max($widest, [lindex $switch 0])}]}
-}
-set joint_y [expr {$pfet_bottom + $widest + 0.4}]
-set rail_y(vdd) [expr {$joint_y + 0.56}]
-set rail_y(outn) [expr {$joint_y + 1.12}]
-set rail_y(outp) [expr {$joint_y + 1.68}]
-set ring_bottom [expr {$rail_y(outp) + 0.6}]
+set ntap_y [expr {$pfet_bottom + [dict get $buffer_width p] + 0.45}]
+set well_top [expr {$ntap_y + 0.35}]
+set vdd_y [expr {$ntap_y + 0.5}]
+set strap_pitch [expr {0.28 + $strap_space}]
+set shield_y {}
+foreach step {0 2 4} {lappend shield_y [expr {$vdd_y + 0.6 + $step*$strap_pitch}]}
+set strap_y(outn) [expr {[lindex $shield_y 0] + $strap_pitch}]
+set strap_y(outp) [expr {[lindex $shield_y 1] + $strap_pitch}]
+set leg_bottom [expr {$strap_y(outn) - 0.2}]
+set switch_bottom [expr {[lindex $shield_y 2] + 0.6}]
+set cascode_bottom [expr {$switch_bottom + [tcl::mathfunc::max {*}[dict values $switch_width]] + 0.6}]
+set vcasc_y [expr {$cascode_bottom + [tcl::mathfunc::max {*}[dict values $cascode_width]] + 0.8}]
+set ring_bottom [expr {$vcasc_y + 0.6}]
 set array_x 0.0
 set array_y [expr {$ring_bottom + 0.6 + [dict get $unit half]}]
 set pin_y -0.6
@@ -180,10 +205,10 @@ lappend grid [lrepeat $columns .]
 set rows [llength $grid]
 
 # channel above each row: gates of the row, sources and drains of the row above
-set order {vdd vdac c0 c1 c2 c3 c4 c5 chm ch cd}
+set order {vss vdac c0 c1 c2 c3 c4 c5 chm ch}
 set most 0
 for {set row 0} {$row < $rows - 1} {incr row} {
-    set nets {vdd}
+    set nets {vss}
     foreach symbol [lindex $grid $row] {lappend nets [lindex [finger $symbol] 0]}
     foreach symbol [lindex $grid $row+1] {lappend nets {*}[lrange [finger $symbol] 1 2]}
     set tracks($row) {}
@@ -206,13 +231,13 @@ proc track_y {row net} {
 }
 
 proc tap_y {row} {
-    expr {[track_y $row vdd] + 0.28}
+    expr {[track_y $row vss] + 0.28}
 }
 
-# well and taps
-rect nwell [expr {$ring_left - 0.265}] $well_bottom [expr {$ring_right + 0.265}] $ring_bottom
+# substrate taps: a ring round the array, a line in every channel and one under the vss rail.
+# the lines keep the array's fingers within latch-up reach of a tap and alike
 box values [um $ring_left] [um $ring_bottom] [um $ring_right] [um $ring_top]
-sky130::nwell_draw
+sky130::guard_ring_draw psc psd
 foreach {x1 y1 x2 y2} [list \
         $ring_left $ring_bottom $ring_left $ring_top $ring_right $ring_bottom $ring_right $ring_top \
         $ring_left $ring_bottom $ring_right $ring_bottom $ring_left $ring_top $ring_right $ring_top] {
@@ -226,20 +251,21 @@ foreach {x1 y1 x2 y2} [list \
         hleg metal1 $y1 $x1 $x2
     }
 }
-
-# one n-tap line in every channel keeps the fingers within latch-up reach of a tap and alike
 for {set row 0} {$row < $rows - 1} {incr row} {
-    set y [tap_y $row]
-    rect nsd $ring_left [expr {$y - 0.085}] $ring_right [expr {$y + 0.085}]
-    rect li $ring_left [expr {$y - 0.085}] $ring_right [expr {$y + 0.085}]
-    rect nsc [expr {$ring_left + 0.3}] [expr {$y - 0.085}] [expr {$ring_right - 0.3}] [expr {$y + 0.085}]
+    tap_line psd psc [tap_y $row] $ring_left $ring_right
 }
-
 box values [um $ring_left] -0.085um [um $ring_right] 0.085um
 sky130::subconn_draw
 box values [um $ring_left] -0.085um [um $ring_right] 0.085um
 sky130::mcon_draw horz
 hleg metal1 0 $ring_left $ring_right 0.4
+foreach x [list $ring_left $ring_right] {
+    vleg metal1 $x 0 $ring_bottom
+}
+
+# buffer well, tapped along its top
+rect nwell [expr {$ring_left + 0.6}] $well_bottom [expr {$ring_right - 0.6}] $well_top
+tap_line nsd nsc $ntap_y [expr {$ring_left + 0.9}] [expr {$ring_right - 0.9}]
 
 # unit array
 for {set row 0} {$row < $rows} {incr row} {
@@ -267,12 +293,7 @@ for {set row 0} {$row < $rows} {incr row} {
                 set target [track_y [expr {$row - 1}] $net]
                 vleg metal1 $xs $bottom $target
                 via1 $xs $target
-                if {$net eq "vdd"} {
-                    set y_tap [tap_y [expr {$row - 1}]]
-                    box values [um [expr {$xs - 0.085}]] [um [expr {$y_tap - 0.085}]] \
-                        [um [expr {$xs + 0.085}]] [um [expr {$y_tap + 0.085}]]
-                    sky130::mcon_draw vert
-                }
+                if {$net eq "vss"} {mcon $xs [tap_y [expr {$row - 1}]]}
                 lappend reach([expr {$row - 1}],$net) $xs
             }
         }
@@ -281,54 +302,79 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 set bus_x(vdac) $array_x
 
-# switch pairs and code buffers
-set x [expr {$array_x + 1.0}]
-foreach group $groups {
-    lassign $group input switches
+# slices and code buffers, left to right
+set inputs {}
+foreach slice $slices {
+    set input [lindex $slice 1]
+    if {$input ni $inputs} {lappend inputs $input}
+    dict lappend group $input $slice
+}
+set x [expr {$array_x + 2.0}]
+set vcasc_reach {}
+foreach input $inputs {
     set t_x {}
     set tb_x {}
-    set index 0
-    foreach switch $switches {
-        lassign $switch width gate drain source
-        set master $switch_master($width)
-        set y [expr {$pfet_bottom + $width/2.0}]
-        place $master $x $y switch_${input}_$index
-        set top [expr {$y + $width/2.0}]
-        set left [expr {$x + [dict get $master left]}]
-        set right [expr {$x + [dict get $master right]}]
-        if {$index % 2 == 0} {
-            set drain_x $left
-            set source_x $right
+    foreach slice [dict get $group $input] {
+        lassign $slice name - cascode_gate source outp_gate outn_gate
+        set width [dict get $switch_width $name]
+        set master $switch($width)
+
+        # switch pair about the drain node, outp on the left. the output legs step out clear of the
+        # gate contacts, and both run down past the lower strap, so that every leg crosses the other
+        # output's strap once and the two outputs see the same wiring
+        set separation [expr {[dict get $master right] + 0.28}]
+        set y [expr {$switch_bottom + $width/2.0}]
+        set jog_y [expr {$switch_bottom + 0.115}]
+        set pad_bottom [expr {$y + [lindex [dict get $master pad] 1]}]
+        foreach side {-1 1} net {outp outn} gate [list $outp_gate $outn_gate] {
+            set centre [expr {$x + $side*$separation}]
+            place $master $centre $y switch_${name}_$net
+            set outer [expr {$centre + $side*[dict get $master right]}]
+            set leg [expr {$outer + $side*0.45}]
+            hleg metal1 $jog_y $outer $leg
+            vleg metal1 $leg $leg_bottom $jog_y
+            via1 $leg $strap_y($net)
+            lappend strap_reach $leg
+            if {$gate eq "t"} {
+                vleg metal1 $centre $t_y $pad_bottom
+                via1 $centre $t_y
+                lappend t_x $centre
+            } else {
+                vleg metal1 $centre $tb_y $pad_bottom
+                lappend tb_x $centre
+            }
+        }
+        set inner [expr {$separation - [dict get $master right]}]
+        set top [expr {$switch_bottom + $width}]
+        hleg metal1 [expr {$top - 0.115}] [expr {$x - $inner}] [expr {$x + $inner}]
+
+        # cascode with its drain strip over the pair
+        set width [dict get $cascode_width $name]
+        set master $cascode($width)
+        set centre [expr {$x - [dict get $master right]}]
+        set y [expr {$cascode_bottom + $width/2.0}]
+        place $master $centre $y cascode_$name
+        vleg metal1 $x [expr {$top - 0.23}] [expr {$cascode_bottom + 0.1}]
+        set drain_label($name) [list $x [expr {$cascode_bottom - 0.3}]]
+        set pad_top [expr {$y + [lindex [dict get $master pad] 3]}]
+        set source_x [expr {$centre + [dict get $master left]}]
+        if {$cascode_gate eq "vcasc"} {
+            vleg metal1 $centre $pad_top $vcasc_y
+            lappend vcasc_reach $centre
+            via1 $source_x $y
+            via2 $source_x $y
+            set bus_x($source) $source_x
+            set bus_low($source) $y
         } else {
-            set drain_x $right
-            set source_x $left
+            # idle copy, gate and source up to the ring
+            rect metal1 [expr {$source_x - 0.115}] [expr {$y + $width/2.0 - 0.2}] [expr {$centre + 0.115}] $pad_top
+            vleg metal1 $centre $pad_top $ring_bottom
         }
-        vleg metal1 $drain_x $top $rail_y($drain)
-        via1 $drain_x $rail_y($drain)
-        lappend rail_reach($drain) $drain_x
-        vleg metal1 $source_x $top $joint_y
-        if {$index % 2 == 1} {
-            hleg metal1 $joint_y $previous_source $source_x 0.36
-            set middle [expr {($previous_source + $source_x)/2}]
-            via1 $middle $joint_y
-            via2 $middle $joint_y
-            set bus_x($source) $middle
-        }
-        set previous_source $source_x
-        set pad_top_switch [expr {$y + [lindex [dict get $master pad] 3]}]
-        if {$gate eq "t"} {
-            vleg metal1 $x $pad_top_switch $t_y
-            via1 $x $t_y
-            lappend t_x $x
-        } else {
-            vleg metal1 $x $pad_top_switch $tb_y
-            lappend tb_x $x
-        }
-        incr index
-        set x [expr {$x + $buffer_pitch}]
+        set x [expr {$x + $slice_pitch}]
     }
 
     # two inverters: b drives t, a drives tb from the input
+    set x [expr {$x - $slice_pitch + $separation + 1.0}]
     foreach stage {b a} {
         set py [expr {$pfet_bottom + [dict get $buffer_p half]}]
         set ny [expr {$nfet_top - [dict get $buffer_n half]}]
@@ -338,8 +384,9 @@ foreach group $groups {
         set gate_high [expr {$py + [lindex [dict get $buffer_p pad] 3]}]
         vleg metal1 $x $gate_low $gate_high
         set source_x [expr {$x + [dict get $buffer_p right]}]
-        vleg metal1 $source_x [expr {$py + [dict get $buffer_p half]}] $rail_y(vdd)
-        via1 $source_x $rail_y(vdd)
+        vleg metal1 $source_x [expr {$py + [dict get $buffer_p half]}] $vdd_y
+        mcon $source_x $ntap_y
+        via1 $source_x $vdd_y
         vleg metal1 [expr {$x + [dict get $buffer_n right]}] [expr {$ny - [dict get $buffer_n half]}] 0
         set drain_x [expr {$x + [dict get $buffer_p left]}]
         via1 $drain_x $py
@@ -361,8 +408,26 @@ foreach group $groups {
     via1 $entry $t_y
     via2 $entry $t_y
     vleg metal3 $entry $pin_y $t_y 0.4
-    lappend inputs $input $entry
-    set x [expr {$x - $buffer_pitch + 1.3}]
+    set entry_x($input) $entry
+    set x [expr {$entry + $separation + 0.6}]
+}
+if {$entry > $ring_right - 0.6} {
+    error "slices and buffers are wider than the array"
+}
+
+# vcasc strap, vdd rail and output straps, each strap between vss shields
+hleg metal1 $vcasc_y [expr {[tcl::mathfunc::min {*}$vcasc_reach] - 0.115}] \
+    [expr {[tcl::mathfunc::max {*}$vcasc_reach] + 0.115}]
+hleg metal2 $vdd_y $ring_left $ring_right 0.36
+foreach y $shield_y {
+    hleg metal2 $y $ring_left $ring_right 0.2
+    via1 $ring_left $y
+    via1 $ring_right $y
+}
+set strap_left [expr {[tcl::mathfunc::min {*}$strap_reach] - 0.13}]
+set strap_right [expr {[tcl::mathfunc::max {*}$strap_reach] + 0.13}]
+foreach net {outn outp} {
+    hleg metal2 $strap_y($net) $strap_left $strap_right 0.36
 }
 
 # tracks and buses
@@ -370,7 +435,7 @@ for {set row 0} {$row < $rows - 1} {incr row} {
     foreach net $tracks($row) {
         set y [track_y $row $net]
         set span $reach($row,$net)
-        if {$net eq "vdd"} {
+        if {$net eq "vss"} {
             lappend span $ring_left $ring_right
             via1 $ring_left $y
             via1 $ring_right $y
@@ -382,39 +447,36 @@ for {set row 0} {$row < $rows - 1} {incr row} {
         hleg metal2 $y [expr {[tcl::mathfunc::min {*}$span] - 0.13}] [expr {[tcl::mathfunc::max {*}$span] + 0.13}] 0.36
     }
 }
+set placed {}
 foreach net [array names bus_reach] {
+    foreach other $placed {
+        if {abs($bus_x($net) - $bus_x($other)) < 0.8} {error "buses $net and $other overlap"}
+    }
+    lappend placed $net
     set low [tcl::mathfunc::min {*}$bus_reach($net)]
     set high [tcl::mathfunc::max {*}$bus_reach($net)]
     if {$net eq "vdac"} {set high [expr {$ring_top + 0.6}]}
-    if {$net ni {vdac chm}} {set low $joint_y}
+    if {[info exists bus_low($net)]} {set low $bus_low($net)}
     vleg metal3 $bus_x($net) [expr {$low - 0.2}] [expr {$high + 0.2}] 0.4
 }
 
-# rails
-set block_right [expr {$ring_right + 0.265}]
-hleg metal2 $rail_y(vdd) $ring_left $ring_right 0.36
-foreach x [list $ring_left $ring_right] {
-    via1 $x $rail_y(vdd)
-    vleg metal1 $x $rail_y(vdd) $ring_bottom
-}
-foreach net {outn outp} {
-    hleg metal2 $rail_y($net) [expr {[tcl::mathfunc::min {*}$rail_reach($net)] - 0.13}] $block_right 0.36
-}
-
-# ports in schematic order, then the source nodes
+# ports in schematic order, then the inner nodes
 set index 1
-foreach {input entry} $inputs {set entry_x($input) $entry}
 foreach input {trim5 trim4 trim3 trim2 trim1 trim0 trim_en} {
     pin $input metal3 $entry_x($input) [expr {$pin_y + 0.1}] $index
     incr index
 }
-pin outp metal2 [expr {$block_right - 0.1}] $rail_y(outp) 8
-pin outn metal2 [expr {$block_right - 0.1}] $rail_y(outn) 9
+pin outp metal2 [expr {$strap_right - 0.1}] $strap_y(outp) 8
+pin outn metal2 [expr {$strap_right - 0.1}] $strap_y(outn) 9
 pin vdac metal3 $bus_x(vdac) [expr {$ring_top + 0.5}] 10
-pin vdd metal1 $ring_left [expr {($ring_bottom + $ring_top)/2}] 11
-pin vss metal1 $ring_left 0 12
+pin vcasc metal1 [lindex $vcasc_reach 0] $vcasc_y 11
+pin vdd metal2 [expr {$ring_left + 0.1}] $vdd_y 12
+pin vss metal1 $ring_left 0 13
 foreach net {c0 c1 c2 c3 c4 c5 ch} {
-    pin $net metal3 $bus_x($net) [expr {($joint_y + $ring_bottom)/2}]
+    pin $net metal3 $bus_x($net) [expr {($vcasc_y + $ring_bottom)/2}]
+}
+foreach name [array names drain_label] {
+    pin d$name metal1 {*}$drain_label($name)
 }
 
 gds write trim_dac
