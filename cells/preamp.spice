@@ -21,8 +21,8 @@ XMLn outn vload vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1.2 nf=1 ad=0.696 as=0.6
 * summing node sinks
 * the load less the sink less the dac's full current leaves Mf about 9 uA with M1 off and the dac on its side.
 * at 5 uA the starved side recovered too slowly after a full-scale input at code 0 and ss_hot.
-XMSp xp vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=27 m=27 ; 27 ibias fingers, 14 uA
-XMSn xn vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=27 m=27 ; 27 ibias fingers, 14 uA
+XMSp xp vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=28 m=28 ; 28 ibias fingers, 14.5 uA, drawn as units of two fingers
+XMSn xn vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=28 m=28 ; 28 ibias fingers, 14.5 uA, drawn as units of two fingers
 
 * shunt feedback
 * the Mf gates are ports, joined to the outputs in the top cell, so that preamp_loop can break the loop there.

@@ -3,27 +3,26 @@ set tail_width 2
 set tail_length 1
 set tail_count 40
 set pair_width 200
-set pair_length 0.35
+set pair_length 0.6
 set pair_fingers 20
 set common_gate_width 5
 set common_gate_length 0.15
 set common_gate_fingers 2
 set load_width 2.4
-set load_length 0.6
-set load_count 8
+set load_length 1.2
+set load_count 12
 set sink_width 1
 set sink_length 2
-set sink_count 12
-set feedback_width 6
+set sink_count 28
+set feedback_width 24
 set feedback_length 0.5
 set degeneration_width 1.41
-set degeneration_length 8
-set damping_size 3
+set degeneration_length 9.5
 
 # arrangement
 set tail_rows 2
-set sink_rows 3
-set feedback_fingers 2
+set sink_rows 7
+set feedback_fingers 4
 
 # loads and sinks are drawn as units of two fingers about one drain. the load strips carry three
 # tracks and the feedback strips four, which sets their least widths
@@ -232,16 +231,10 @@ set degeneration_drop [expr {max($terminal, $feedback_end + 0.7)}]
 # output's track
 set common_gate_x [expr {$load_end + 0.6}]
 
-# output capacitors inside the common gate devices, measured from the generated cell's origin.
-# the bottom plate keeps 1.2 um from other metal3 and the top plate 1.34 um
-set plate_half [expr {$damping_size / 2.0 + 0.93}]
-set plate_contact [expr {$damping_size / 2.0 - 0.15}]
-set damping_x [expr {$common_gate_x - 1.65 - $plate_half}]
-
 # horizontal plan
 set drop_x [expr {max(max($pair_end, $sink_join + 0.75), $common_gate_x + 1.0)}]
 set nwell_ring_x [expr {max(max($dummy_outer, $tail_end + 0.6), $drop_x + 0.2) + 0.65}]
-set psub_ring_x [expr {max(max($drop_x + 0.2, $damping_x + $plate_half), $terminal + 1.55) + 0.55}]
+set psub_ring_x [expr {max($drop_x + 0.2, $terminal + 1.55) + 0.55}]
 
 # vertical plan, from the top
 set nwell_top 0.0
@@ -258,7 +251,6 @@ set load_half [row_half $load_width $pfet_pad]
 set load_y [expr {$pair_y - $pair_half - 0.7 - $load_half}]
 set nwell_bottom [expr {$load_y - $load_half - 0.75}]
 set psub_top [expr {$nwell_bottom - 1.3}]
-set damping_y [expr {$psub_top - 0.6 - $damping_size / 2.0 - 0.2}]
 set common_gate_y [expr {$psub_top - 2.6}]
 set feedback_gate [expr {$feedback_finger_width / 2.0 + $nfet_pad}]
 set feedback_half [expr {$feedback_gate + 0.75}]
@@ -267,7 +259,9 @@ set resistor_y [expr {$feedback_y - $feedback_half - 0.5 - $resistor_half}]
 set sink_half [row_half $sink_width $nfet_pad]
 set sink_track [expr {$sink_half + 0.2}]
 set sink_y {}
-set y [expr {$resistor_y - $resistor_half - 0.5 - $sink_track - 0.15}]
+# a substrate tap line above the sinks keeps every row of a tall stack within 15 um of a tap
+set sink_tap_y [expr {$resistor_y - $resistor_half - 0.75}]
+set y [expr {$sink_tap_y - 0.75 - $sink_track - 0.15}]
 for {set row 0} {$row < $sink_rows} {incr row} {
     lappend sink_y $y
     set y [expr {$y - 2 * $sink_track}]
@@ -279,6 +273,7 @@ rect nwell [expr {-$nwell_ring_x - 0.6}] [expr {$nwell_bottom - 0.6}] \
     [expr {$nwell_ring_x + 0.6}] [expr {$nwell_top + 0.6}]
 tap_ring n [expr {-$nwell_ring_x}] $nwell_bottom $nwell_ring_x $nwell_top
 tap_ring p [expr {-$psub_ring_x}] $psub_bottom $psub_ring_x $psub_top
+tap_side p [expr {-$psub_ring_x}] [expr {$sink_tap_y - 0.205}] $psub_ring_x [expr {$sink_tap_y + 0.205}]
 
 # tail
 foreach count $tail_rows_list y $tail_y {
@@ -415,7 +410,6 @@ dummy_ends $load_end $load_pitch $load_y $load_width $pfet_pad
 set common_gate_bus [list [expr {$common_gate_y - 0.9}] [expr {$common_gate_y - 0.3}]]
 set common_gate_mid [expr {$common_gate_y - 0.6}]
 set common_gate_edge [expr {$common_gate_finger_width / 2.0 + $nfet_pad}]
-set link_y [expr {$common_gate_y + 1.25}]
 foreach side {-1 1} orient {h 0} track {A B} {
     set x [expr {$side * $common_gate_x}]
     place sky130_fd_pr__nfet_01v8_lvt $x $common_gate_y $orient \
@@ -453,21 +447,6 @@ set vcg_y [expr {$common_gate_y - $common_gate_edge}]
 set vcg_x [expr {$common_gate_x + $left - 0.74}]
 rect m1 [expr {-$vcg_x}] [expr {$vcg_y - 0.115}] $vcg_x [expr {$vcg_y + 0.115}]
 
-# output capacitors, top plate on metal4 to the drain line, bottom plate to the substrate ring
-foreach side {-1 1} orient {0 h} {
-    set x [expr {$side * $damping_x}]
-    place sky130_fd_pr__cap_mim_m3_1 $x $damping_y $orient w $damping_size l $damping_size
-    set output_x [expr {$side * $common_gate_x}]
-    rect m4 $output_x [expr {$link_y - 0.25}] $x [expr {$link_y + 0.25}]
-    box values [um [expr {$output_x - 0.16}]] [um [expr {$link_y - 0.16}]] \
-        [um [expr {$output_x + 0.16}]] [um [expr {$link_y + 0.16}]]
-    sky130::via3_draw
-    set bottom [expr {$x - $side * $plate_contact}]
-    pad_via2 $bottom $damping_y
-    rect m2 [expr {$bottom - 0.15}] $damping_y [expr {$bottom + 0.15}] $psub_top
-    pad_via1 $bottom $psub_top
-}
-
 # feedback devices. every finger has its source on the left. drains go to metal2 tracks near the
 # ends of the strips, sources to metal3 tracks between them, gates up to fbp and down to fbn
 set drain_offset [expr {$feedback_finger_width / 2.0 - 0.4}]
@@ -484,7 +463,7 @@ foreach side $feedback_pattern {
     set source [expr {$x - $feedback_pitch / 2.0}]
     set drain [expr {$x + $feedback_pitch / 2.0}]
     if {$side eq "D"} {
-        place sky130_fd_pr__nfet_01v8_lvt $x $feedback_y 0 \
+        place sky130_fd_pr__nfet_01v8 $x $feedback_y 0 \
             w $feedback_finger_width l $feedback_length nf 1 guard 0
         rect m1 [expr {$source - 0.115}] [expr {$feedback_y + $feedback_finger_width / 2.0 - 0.5}] \
             [expr {$drain + 0.115}] [expr {$feedback_y + $feedback_gate + 0.115}]
@@ -496,7 +475,7 @@ foreach side $feedback_pattern {
 
     # the generator takes the right strip for the source. it is left bare and contacted only under
     # its own drain track, as on the loads
-    place sky130_fd_pr__nfet_01v8_lvt $x $feedback_y 0 \
+    place sky130_fd_pr__nfet_01v8 $x $feedback_y 0 \
         w $feedback_finger_width l $feedback_length nf 1 guard 0 viasrc 0
     lassign [dict get $feedback_tracks $side] drain_y source_y gate_y direction
     strip_contact $drain [expr {$drain_y - 0.35}] [expr {$drain_y + 0.35}]
@@ -624,9 +603,9 @@ pin vsink m1 [expr {-$sink_join}] [expr {[lindex $sink_y 0] - $sink_edge - 0.075
 pin vcg m1 0 $vcg_y
 pin vdd m1 [expr {-$nwell_ring_x}] [expr {($nwell_top + $nwell_bottom) / 2.0}]
 pin vss m1 [expr {-$psub_ring_x}] [expr {$psub_bottom + 0.6}]
-pin xp m2 [expr {-$drop_x + 0.5}] $xp_y
-pin xn m2 [expr {$drop_x - 0.5}] $xn_y
 net_label src m2 0 $source_mid
+net_label xp m2 [expr {-$drop_x + 0.5}] $xp_y
+net_label xn m2 [expr {$drop_x - 0.5}] $xn_y
 net_label sfp m3 [expr {-$degeneration_drop}] [expr {$sfp_y - 1.0}]
 net_label sfn m3 $degeneration_drop [expr {$sfn_y - 1.0}]
 
