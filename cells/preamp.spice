@@ -1,7 +1,7 @@
 .subckt preamp inp inn outp outn fbp fbn vtail vload vsink vcg vdd vss
 
 * tail
-XMT src vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=40 m=40 ; 40 copies of the bias diode, about 130 uA at tt
+XMT src vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=44 m=44 ; 44 copies of the bias diode, about 145 uA at tt
 
 * input pair
 * M1 with gate inn drains into xp, so outp - outn follows inp - inn.
@@ -28,12 +28,12 @@ XMSn xn vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.
 * the Mf gates are ports, joined to the outputs in the top cell, so that preamp_loop can break the loop there.
 * a wide Mf has a small saturation voltage and leaves most of the gain to RS, which holds over temperature.
 * the regular threshold keeps the outputs high enough for M2, which an lvt Mf of this width put in triode cold.
-XMfp xp fbp sfp vss sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=4 ad=3.48 as=3.48 pd=27.48 ps=27.48 ; L for matching
-XMfn xn fbn sfn vss sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=4 ad=3.48 as=3.48 pd=27.48 ps=27.48 ; L for matching
+XMfp xp fbp sfp vss sky130_fd_pr__nfet_01v8 W=12 L=0.25 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; L for matching
+XMfn xn fbn sfn vss sky130_fd_pr__nfet_01v8 W=12 L=0.25 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; L for matching
 
 * Mf degeneration
 * RS is the same poly as RB in bias, so the part gm1 x RS of the gain holds over process and temperature.
-XRSp sfp vss vss sky130_fd_pr__res_high_po W=1.41 L=9.5 ; about 2.5 k, two thirds of the gain at tt
-XRSn sfn vss vss sky130_fd_pr__res_high_po W=1.41 L=9.5 ; about 2.5 k, two thirds of the gain at tt
+XRSp sfp vss vss sky130_fd_pr__res_high_po W=1.41 L=8.5 ; about 2.2 k, two thirds of the gain at tt
+XRSn sfn vss vss sky130_fd_pr__res_high_po W=1.41 L=8.5 ; about 2.2 k, two thirds of the gain at tt
 
 .ends preamp

@@ -1,7 +1,8 @@
 .subckt trim_dac trim5 trim4 trim3 trim2 trim1 trim0 trim_en outp outn vdac vcasc vdd vss
 
-* a unit is one finger of the ibias diode in bias and bit k is one device of 2^k fingers, so the ratios
-* hold and the kit scales the mismatch of each bit by its area. fingers drawn with nf fall in other model
+* a unit is a finger of the ibias diode in bias widened to 1.1 um, which gives the range at ff_cold 10 %
+* more current than a diode finger, and bit k is one device of 2^k fingers, so the ratios hold and the
+* kit scales the mismatch of each bit by its area. fingers drawn with nf fall in other model
 * bins and are avoided. a high bit sinks its current from outp, which raises the trip point.
 * each bit's switch pair sits on its cascode drain, so the outputs carry only the switches and that node,
 * and the array stays behind the cascode. the on switch drops 2 to 65 mV at 1.8 V and up to 0.24 V at
@@ -13,7 +14,7 @@ XNI0a t0b trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=
 XPI0a t0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI0b t0 t0b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI0b t0 t0b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMU0 c0 vdac vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+XMU0 c0 vdac vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 ; unit
 XMC0 d0 vcasc c0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP0 outp t0 d0 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN0 outn t0b d0 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -23,7 +24,7 @@ XNI1a t1b trim1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=
 XPI1a t1b trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI1b t1 t1b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI1b t1 t1b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMU1 c1 vdac vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XMU1 c1 vdac vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 mult=2 m=2
 XMC1 d1 vcasc c1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP1 outp t1 d1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN1 outn t1b d1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -33,7 +34,7 @@ XNI2a t2b trim2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=
 XPI2a t2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI2b t2 t2b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI2b t2 t2b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMU2 c2 vdac vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+XMU2 c2 vdac vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 mult=4 m=4
 XMC2 d2 vcasc c2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSP2 outp t2 d2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN2 outn t2b d2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -43,7 +44,7 @@ XNI3a t3b trim3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=
 XPI3a t3b trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI3b t3 t3b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI3b t3 t3b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMU3 c3 vdac vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+XMU3 c3 vdac vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 mult=8 m=8
 XMC3 d3 vcasc c3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP3 outp t3 d3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN3 outn t3b d3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -53,7 +54,7 @@ XNI4a t4b trim4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=
 XPI4a t4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI4b t4 t4b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI4b t4 t4b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMU4 c4 vdac vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+XMU4 c4 vdac vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 mult=16 m=16
 XMC4 d4 vcasc c4 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSP4 outp t4 d4 vss sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XSN4 outn t4b d4 vss sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -63,7 +64,7 @@ XNI5a t5b trim5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=
 XPI5a t5b trim5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI5b t5 t5b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI5b t5 t5b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMU5 c5 vdac vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+XMU5 c5 vdac vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 mult=32 m=32
 XMC5 d5 vcasc c5 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascodes scale with the bit from bit 2
 XSP5 outp t5 d5 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt for the cascode's room at 1.62 V
 XSN5 outn t5b d5 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,8 +75,8 @@ XNIea enb trim_en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 a
 XPIea enb trim_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNIeb en enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPIeb en enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMUHa chm vdac vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two unit fingers in series, close to I_u / 2
-XMUHb ch vdac chm vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUHa chm vdac vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 ; two unit fingers in series, close to I_u / 2
+XMUHb ch vdac chm vss sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 XMCH dh vcasc ch vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSNH outn en dh vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSPH outp enb dh vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

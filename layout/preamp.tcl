@@ -1,7 +1,7 @@
 # device sizes, as in the schematic. load_count and sink_count are fingers a side
 set tail_width 2
 set tail_length 1
-set tail_count 40
+set tail_count 44
 set pair_width 200
 set pair_length 0.6
 set pair_fingers 20
@@ -14,10 +14,10 @@ set load_count 12
 set sink_width 1
 set sink_length 2
 set sink_count 28
-set feedback_width 24
-set feedback_length 0.5
+set feedback_width 12
+set feedback_length 0.25
 set degeneration_width 1.41
-set degeneration_length 9.5
+set degeneration_length 8.5
 
 # arrangement
 set tail_rows 2
@@ -456,6 +456,14 @@ set feedback_tracks [dict create \
     B [list [expr {$feedback_y - $drain_offset}] [expr {$feedback_y - 0.45}] \
         [expr {$feedback_y - $feedback_gate - 0.45}] -1]]
 set feedback_gates [dict create A {} B {}]
+
+# at short lengths the generator's gate contact at the unrouted end is under the least metal1 area,
+# so it gets a pad that grows away from the channel
+proc far_gate_pad {x outward} {
+    global feedback_y feedback_gate
+    set far [expr {$feedback_y + $outward * $feedback_gate}]
+    rect m1 [expr {$x - 0.13}] [expr {$far - $outward * 0.1}] [expr {$x + 0.13}] [expr {$far + $outward * 0.24}]
+}
 set island 0
 foreach side $feedback_pattern {
     set x [expr {-$feedback_end + $island * $island_pitch}]
@@ -470,6 +478,7 @@ foreach side $feedback_pattern {
         set outer [expr {$x < 0 ? $source : $drain}]
         set ring [expr {$x < 0 ? -$psub_ring_x : $psub_ring_x}]
         rect m1 $outer [expr {$feedback_y - 0.5}] $ring [expr {$feedback_y + 0.5}]
+        far_gate_pad $x -1
         continue
     }
 
@@ -483,6 +492,8 @@ foreach side $feedback_pattern {
     stack_via $source $source_y
     set pad [expr {$feedback_y + $direction * $feedback_gate}]
     rect m1 [expr {$x - 0.13}] $pad [expr {$x + 0.13}] [expr {$gate_y + $direction * 0.2}]
+
+    far_gate_pad $x [expr {-$direction}]
     pad_via1 $x $gate_y
     dict lappend feedback_gates $side $x
 }

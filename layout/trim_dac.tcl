@@ -1,5 +1,5 @@
 # device sizes, as in the schematic
-set unit_width 1
+set unit_width 1.1
 set unit_length 2
 set cascode_length 0.5
 set switch_length 0.15
