@@ -9,6 +9,11 @@
 * 1.62 V with slow nmos, where it runs saturated and holds the cascode drain near 0.7 V. that still leaves
 * every cascode 0.2 V above saturation.
 
+* each bit also has an idle copy of its cascode drain and switch pair, switched the other way, so both
+* outputs carry the same switch capacitance at every code. without them the latch kickback on the
+* unequal capacitance moved the trip point against the bit currents, and bit 0 moved it by 0.02 mV of
+* its 0.84 mV step at ff_cold.
+
 * bit 0
 XNI0a t0b trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI0a t0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -18,6 +23,9 @@ XMU0 c0 vdac vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1 ad=0.319 as=0.319 pd
 XMC0 d0 vcasc c0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP0 outp t0 d0 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN0 outn t0b d0 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCE0 e0 vss vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off
+XSPE0 outp t0b e0 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSNE0 outn t0 e0 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1
 XNI1a t1b trim1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -28,6 +36,9 @@ XMU1 c1 vdac vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1 ad=0.319 as=0.319 pd
 XMC1 d1 vcasc c1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP1 outp t1 d1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN1 outn t1b d1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCE1 e1 vss vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSPE1 outp t1b e1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSNE1 outn t1 e1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 2
 XNI2a t2b trim2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -38,6 +49,9 @@ XMU2 c2 vdac vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1 ad=0.319 as=0.319 pd
 XMC2 d2 vcasc c2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSP2 outp t2 d2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN2 outn t2b d2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCE2 e2 vss vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSPE2 outp t2b e2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSNE2 outn t2 e2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 3
 XNI3a t3b trim3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -48,6 +62,9 @@ XMU3 c3 vdac vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1 ad=0.319 as=0.319 pd
 XMC3 d3 vcasc c3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP3 outp t3 d3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN3 outn t3b d3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCE3 e3 vss vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPE3 outp t3b e3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSNE3 outn t3 e3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 4
 XNI4a t4b trim4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -58,6 +75,9 @@ XMU4 c4 vdac vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1 ad=0.319 as=0.319 pd
 XMC4 d4 vcasc c4 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSP4 outp t4 d4 vss sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XSN4 outn t4b d4 vss sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMCE4 e4 vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPE4 outp t4b e4 vss sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XSNE4 outn t4 e4 vss sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * bit 5
 XNI5a t5b trim5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -68,6 +88,9 @@ XMU5 c5 vdac vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1 ad=0.319 as=0.319 pd
 XMC5 d5 vcasc c5 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascodes scale with the bit from bit 2
 XSP5 outp t5 d5 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt for the cascode's room at 1.62 V
 XSN5 outn t5b d5 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCE5 e5 vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSPE5 outp t5b e5 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNE5 outn t5 e5 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * half unit
 * it sinks from outn while trim_en is high, so the search sees the trip point half a step lower and rounds.

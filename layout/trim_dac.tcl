@@ -7,31 +7,43 @@ set buffer_length 0.15
 set buffer_width {p 0.84 n 0.42}
 set cascode_width {0 0.42 1 0.42 2 0.5 3 1 4 2 5 4 h 0.42 d 0.42}
 set switch_width {0 0.42 1 0.42 2 0.42 3 0.42 4 0.6 5 1 h 0.42 d 0.42}
+foreach bit {0 1 2 3 4 5} {
+    dict set cascode_width e$bit [dict get $cascode_width $bit]
+    dict set switch_width e$bit [dict get $switch_width $bit]
+}
 
 # slices left to right, each a cascode over a switch pair: code input, cascode gate and source,
 # switch gates on the outp and outn sides (t follows the input, tb is its complement).
-# d is the idle copy of the half unit, with its cascode gate and source on vss
+# d is the idle copy of the half unit and e0 to e5 the idle copies of the bits, each with its cascode
+# gate and source on vss and its switches the other way round
 set slices {
     {0 trim0 vcasc c0 t tb}
+    {e0 trim0 vss vss tb t}
     {1 trim1 vcasc c1 t tb}
+    {e1 trim1 vss vss tb t}
     {2 trim2 vcasc c2 t tb}
+    {e2 trim2 vss vss tb t}
     {3 trim3 vcasc c3 t tb}
+    {e3 trim3 vss vss tb t}
     {4 trim4 vcasc c4 t tb}
+    {e4 trim4 vss vss tb t}
     {5 trim5 vcasc c5 t tb}
+    {e5 trim5 vss vss tb t}
     {h trim_en vcasc ch tb t}
     {d trim_en vss vss t tb}
 }
 
-# unit array, top row first, ringed by dummies when drawn
+# unit array, top row first, ringed by dummies when drawn. the three dummy columns at each side
+# make room below for the slices
 # 0 to 5: unit finger of that bit, a and b: the two half-unit fingers (XMUHa, XMUHb), .: dummy
 set plan {
-    {. 5 4 5 4 5 4 5 4 5 .}
-    {5 3 5 3 5 a 5 3 5 3 5}
-    {. 4 5 4 2 . 4 5 4 5 .}
-    {. 5 2 5 1 0 1 5 2 5 .}
-    {. 5 4 5 4 . 2 4 5 4 .}
-    {5 3 5 3 5 b 5 3 5 3 5}
-    {. 5 4 5 4 5 4 5 4 5 .}
+    {. . . . 5 4 5 4 5 4 5 4 5 . . . .}
+    {. . . 5 3 5 3 5 a 5 3 5 3 5 . . .}
+    {. . . . 4 5 4 2 . 4 5 4 5 . . . .}
+    {. . . . 5 2 5 1 0 1 5 2 5 . . . .}
+    {. . . . 5 4 5 4 . 2 4 5 4 . . . .}
+    {. . . 5 3 5 3 5 b 5 3 5 3 5 . . .}
+    {. . . . 5 4 5 4 5 4 5 4 5 . . . .}
 }
 
 proc finger {symbol} {
@@ -366,9 +378,13 @@ foreach input $inputs {
             set bus_x($source) $source_x
             set bus_low($source) $y
         } else {
-            # idle copy, gate and source up to the ring
+            # idle copy, gate and source up to the ring, over the vcasc strap on metal2
             rect metal1 [expr {$source_x - 0.115}] [expr {$y + $width/2.0 - 0.2}] [expr {$centre + 0.115}] $pad_top
-            vleg metal1 $centre $pad_top $ring_bottom
+            set hop [expr {$vcasc_y - 0.4}]
+            vleg metal1 $centre $pad_top $hop
+            via1 $centre $hop
+            vleg metal2 $centre $hop $ring_bottom 0.26
+            via1 $centre $ring_bottom
         }
         set x [expr {$x + $slice_pitch}]
     }
