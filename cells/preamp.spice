@@ -1,7 +1,7 @@
 .subckt preamp inp inn outp outn fbp fbn vtail vload vsink vcg vdd vss
 
 * tail
-XMT src vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=44 m=44 ; 44 copies of the bias diode, about 145 uA at tt
+XMT src vtail vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=46 m=46 ; 46 copies of the bias diode, about 150 uA at tt
 
 * input pair
 * M1 with gate inn drains into xp, so outp - outn follows inp - inn.
@@ -15,14 +15,14 @@ XM2n outn vcg xn vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=2 ad=0.725 as=0.7
 * loads
 * the load carries the M2 current, the summing-node sink and the whole dac current, which one output sinks
 * at codes 0 and 63. long fingers halve the load's share of the output noise at the same drain area.
-XMLp outp vload vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1.2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=12 m=12 ; 12 copies of the bias diode, 55 uA at tt
-XMLn outn vload vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1.2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=12 m=12 ; 12 copies of the bias diode, 55 uA at tt
+XMLp outp vload vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1.2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=14 m=14 ; 14 copies of the bias diode, about 65 uA at tt, so a side that carries the whole dac current still slews up on about 27 uA
+XMLn outn vload vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1.2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=14 m=14 ; 14 copies of the bias diode, about 65 uA at tt, so a side that carries the whole dac current still slews up on about 27 uA
 
 * summing node sinks
 * the load less the sink less the dac's full current leaves Mf about 9 uA with M1 off and the dac on its side.
 * at 5 uA the starved side recovered too slowly after a full-scale input at code 0 and ss_hot.
-XMSp xp vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=28 m=28 ; 28 ibias fingers, 14.5 uA, drawn as units of two fingers
-XMSn xn vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=28 m=28 ; 28 ibias fingers, 14.5 uA, drawn as units of two fingers
+XMSp xp vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=24 m=24 ; 24 ibias fingers, about 12 uA, so Mf keeps about 14 uA when its side carries no M1 current and the whole dac current
+XMSn xn vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=24 m=24 ; 24 ibias fingers, about 12 uA, so Mf keeps about 14 uA when its side carries no M1 current and the whole dac current
 
 * shunt feedback
 * the Mf gates are ports, joined to the outputs in the top cell, so that preamp_loop can break the loop there.
@@ -33,7 +33,7 @@ XMfn xn fbn sfn vss sky130_fd_pr__nfet_01v8 W=12 L=0.25 nf=4 ad=1.74 as=1.74 pd=
 
 * Mf degeneration
 * RS is the same poly as RB in bias, so the part gm1 x RS of the gain holds over process and temperature.
-XRSp sfp vss vss sky130_fd_pr__res_high_po W=1.41 L=8.5 ; about 2.2 k, two thirds of the gain at tt
-XRSn sfn vss vss sky130_fd_pr__res_high_po W=1.41 L=8.5 ; about 2.2 k, two thirds of the gain at tt
+XRSp sfp vss vss sky130_fd_pr__res_high_po W=1.41 L=7.5 ; about 1.9 k, two thirds of the gain at tt
+XRSn sfn vss vss sky130_fd_pr__res_high_po W=1.41 L=7.5 ; about 1.9 k, two thirds of the gain at tt
 
 .ends preamp

@@ -86,11 +86,11 @@ XNI5b t5 t5b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1
 XPI5b t5 t5b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMU5 c5 vdac vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=2 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 mult=32 m=32
 XMC5 d5 vcasc c5 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascodes scale with the bit from bit 2
-XSP5 outp t5 d5 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt for the cascode's room at 1.62 V
-XSN5 outn t5b d5 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP5 outp t5 d5 vss sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; lvt for the cascode's room at 1.62 V
+XSN5 outn t5b d5 vss sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMCE5 e5 vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSPE5 outp t5b e5 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSNE5 outn t5 e5 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPE5 outp t5b e5 vss sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XSNE5 outn t5 e5 vss sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * half unit
 * it sinks from outn while trim_en is high, so the search sees the trip point half a step lower and rounds.

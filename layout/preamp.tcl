@@ -1,7 +1,7 @@
 # device sizes, as in the schematic. load_count and sink_count are fingers a side
 set tail_width 2
 set tail_length 1
-set tail_count 44
+set tail_count 46
 set pair_width 200
 set pair_length 0.6
 set pair_fingers 20
@@ -10,18 +10,18 @@ set common_gate_length 0.15
 set common_gate_fingers 2
 set load_width 2.4
 set load_length 1.2
-set load_count 12
+set load_count 14
 set sink_width 1
 set sink_length 2
-set sink_count 28
+set sink_count 24
 set feedback_width 12
 set feedback_length 0.25
 set degeneration_width 1.41
-set degeneration_length 8.5
+set degeneration_length 7.5
 
 # arrangement
 set tail_rows 2
-set sink_rows 7
+set sink_rows 3
 set feedback_fingers 4
 
 # loads and sinks are drawn as units of two fingers about one drain. the load strips carry three

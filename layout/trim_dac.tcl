@@ -6,7 +6,7 @@ set switch_length 0.15
 set buffer_length 0.15
 set buffer_width {p 0.84 n 0.42}
 set cascode_width {0 0.42 1 0.42 2 0.5 3 1 4 2 5 4 h 0.42 d 0.42}
-set switch_width {0 0.42 1 0.42 2 0.42 3 0.42 4 0.6 5 1 h 0.42 d 0.42}
+set switch_width {0 0.42 1 0.42 2 0.42 3 0.42 4 0.6 5 0.6 h 0.42 d 0.42}
 foreach bit {0 1 2 3 4 5} {
     dict set cascode_width e$bit [dict get $cascode_width $bit]
     dict set switch_width e$bit [dict get $switch_width $bit]
