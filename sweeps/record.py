@@ -106,7 +106,7 @@ def crossings(jobs):
 
 def offset_statistics(jobs):
     out = ROOT / "build" / "offset_statistics"
-    status = signoff_sim("sweeps/offset.toml", ["decide"], "tt", out, jobs, ["--samples", "100"])
+    status = signoff_sim("sweeps/offset.toml", ["trip_code"], "tt", out, jobs, ["--samples", "100"])
     write_offset(out, status)
     return status
 
@@ -125,7 +125,7 @@ def write_offset(out, status):
     if not samples or not math.isfinite(sigma):
         raise RecordError(f"no sigma over a count of samples in {records[0]}")
     text = (f"Written by sweeps/record.py offset from a run on commit {commit()}. "
-            f"The trip point at code 32 before trim (decide testbench, tt) has a standard deviation of "
+            f"The trip point at code 32 before trim (trip_code testbench, tt) has a standard deviation of "
             f"{sigma:.2f} mV over {samples.group(1)} fixed-seed mismatch samples.")
     if status:
         text += " signoff sim exited non-zero on this run."
