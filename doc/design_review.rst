@@ -155,3 +155,55 @@ The first cut was read as netlists and testbenches and rerun at the corners, at 
      - noise runs codes 0, 32 and 63 and reports the worst. The MIM on each output narrows the noise bandwidth.
      - The noise row.
      - Met. 0.43 mV at worst (code 0, ss corners at 125 C), of which the preamp share is 0.35 mV.
+
+Review of the drawn core
+------------------------
+
+The core with preamp, latch and trim_dac drawn and extracted was rerun one testbench at a time, at the corners, at the crossings and with mismatch samples. The findings below led to the present preamplifier, trim DAC and latch. Figures are from the CI run that the README names unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - R19
+     - high
+     - The operating window closed when hot. At ff_hot both Mf sat 44 mV inside triode at codes 0 and 63, and at fs, 1.62 V, 125 C M1 sat 59 to 68 mV inside triode, where the bandwidth fell to 364 MHz. The summing nodes sat one NMOS diode drop above vss, which tracks neither bound, and the constant-gm tail grows by about half from 27 to 125 C.
+     - M1 and its replicas in the reference are L = 0.6 µm, which lifts the common source by 0.13 to 0.15 V. The summing nodes follow a replica of the input pair's common source through a divider. Mf is an nfet_01v8 of 12 by 0.25 µm in four fingers with RS of 7.5 µm. The DAC current leaves at the outputs, with 14 load copies and 24 sink fingers a side.
+     - Row preamp_saturation at the five corners in CI (preamp_margins configuration, schematic). make crossings at the nine crossings.
+     - Met. The smallest margin is given in the README, and 90.6 mV at fs, 1.62 V, 125 C (M1) on the schematic in the crossings run.
+   * - R20
+     - high
+     - The saturation check had left CI, so the ff_hot triode was recorded nowhere, and preamp_loop showed stability at code 32 alone while the two Mf currents differed by 33 µA at codes 0 and 63.
+     - The preamp_margins configuration runs in CI on the schematic, because device parameters are read by instance name. preamp_loop reports one phase margin for each of codes 0, 32 and 63.
+     - Rows preamp_saturation and preamp_phase_margin.
+     - Met. The phase margin is at least 82.6 degrees (ss_hot) over the three codes.
+   * - R21
+     - medium
+     - The extracted latch had 16.9 mV offset sigma at its input over 12 samples, about 4.4 mV at the comparator input, most of the untrimmed sigma that missed the stretch row.
+     - The latch input pair is 5 by 0.3 µm (five times the area), the cross-coupled NMOS 2 by 0.25 µm, and the pair is drawn ABBA with dummies. The kickback devices stay at 4 µm because 8 µm cost 24 MHz of preamplifier bandwidth.
+     - Row latch_offset_sigma (40 samples) and latch_delay at four corners with ss_cold, in the latch configuration. make offset-statistics. Row offset_trimmed_held.
+     - Met. See the README for the latch figures, the 100-seed sigma and the held offset.
+   * - R22
+     - medium
+     - The trim DAC fed the summing nodes, while the specification places it at the preamplifier output.
+     - NMOS binary-weighted sinks behind cascodes, with lvt switches at the outputs. Each bit has an idle copy of its cascode drain and switch pair switched the other way, so the output capacitance does not change with the code. The loads carry the DAC current.
+     - decide at codes 0, 32 and 63 at every corner, rows trim_range_up and trim_range_down, dac_step_error, trim_carry_step, offset_trimmed.
+     - Met. No wrong decision, trim range at least 25.1 mV (ff_cold), offset after trim at most 0.64 mV.
+   * - R23
+     - medium
+     - .ci/run installed only pytest, and tests/test_plots.py imports matplotlib, so CI stopped at the unit tests on a machine without it.
+     - .ci/run installs pytest, matplotlib and klayout. A unit test collects the third-party modules that the project's Python files import and fails when .ci/run does not install one.
+     - Unit test test_ci_packages, .ci/run in a clean clone.
+     - Met. The CI run named in the README ran on a machine whose python3 had neither pytest nor matplotlib.
+   * - R24
+     - low
+     - The two Mf sat at opposite edges of the preamplifier layout and the loads and sinks were mirrored halves. The DAC switch comment claimed under 50 mV of drop.
+     - Mf, the loads, the sinks and RS are drawn interdigitated with dummies about the input pair's axis. The switch comment gives the measured drop.
+     - LVS of the preamp and trim_dac configurations, make offset-statistics.
+     - Met.
