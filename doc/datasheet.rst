@@ -3,7 +3,7 @@ Clocked comparator macro
 
 The macro is a clocked comparator for the analog front end of a microcontroller, on SKY130 with 1.8 V devices only. A track-and-hold samples the differential input on the rising clock edge, an active shunt feedback preamplifier amplifies it, a StrongARM latch decides, and an SR latch holds the decision on q and qb until the next one. It resolves 2 mV right after a full-scale input of the opposite sign at 200 MS/s over the whole supply and temperature range. A 6-bit current DAC trims the offset once in production. The search for the trim code runs in trim_sar, a small synthesised block clocked with the comparator, and the code it finds is read out for fuse programming.
 
-The preamplifier, the latch and the trim DAC are drawn. The track-and-hold, the SR latch, the clock generator and the bias stay schematic, so the macro is not yet a complete hard layout. Every figure in this document names the run that made it. Unless a figure says otherwise, it comes from the CI run (`bash .ci/run` in a clean clone with an empty HOME) on commit 9cf27f2, in which preamp, latch and trim_dac were simulated from their extracted layouts and the other blocks from their schematics, and every configuration ended SIGNOFF PASS.
+The preamplifier, the latch and the trim DAC are drawn. The track-and-hold, the SR latch, the clock generator and the bias stay schematic, so the macro is not yet a complete hard layout. Every figure in this document names the run that made it. Unless a figure says otherwise, it comes from the CI run (`bash .ci/run` in a clean clone with an empty HOME) on commit fb7612a, in which preamp, latch and trim_dac were simulated from their extracted layouts and the other blocks from their schematics, and every configuration ended SIGNOFF PASS.
 
 Ports
 -----
@@ -126,7 +126,7 @@ Timing
      - t_d is 0.41 ns at tt and 0.64 ns at ss_hot (a run of clock_gen loaded by track_hold and latch, outside CI).
    * - q valid
      - 2.5 ns + clock-to-q
-     - 1.18 ns at tt and 2.06 ns at ss_cold for 2 mV after a full-scale input of the other sign, 2.21 ns at ss_cold for 1 mV.
+     - 1.05 ns at tt and 1.50 ns at ss_cold for 2 mV after a full-scale input of the other sign, 1.62 ns at ss_cold for 1 mV (model testbench).
    * - next sampling edge
      - 7.5 ns
      - q is settled before it.
@@ -138,7 +138,7 @@ The clock-to-q delay grows with the logarithm of the overdrive's inverse, and th
 Electrical characteristics
 --------------------------
 
-Every row of the specification and every row of the project's own, with its worst figure over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or over 12 fixed-seed mismatch samples. Core means the whole chain with preamp, latch and trim_dac extracted and the other blocks schematic. The noise is an estimate from three .noise runs, because ngspice has no periodic noise analysis. The last three rows come from the analog configurations of the drawn blocks in the same run.
+Every row of the specification and every row of the project's own, with its worst figure over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or over 12 fixed-seed mismatch samples. Core means the whole chain with preamp, latch and trim_dac extracted and the other blocks schematic. The noise is an estimate from three .noise runs, because ngspice has no periodic noise analysis. The rows measured on a block alone come from the analog configurations of the drawn blocks in the same run, and preamp_saturation from the preamp_margins configuration, which reads device parameters by instance name and so simulates the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -161,12 +161,12 @@ Every row of the specification and every row of the project's own, with its wors
      - core
    * - output_settled
      - at least 0 ps
-     - 2850 ps
-     - ss_cold
+     - 3395 ps
+     - ss_hot
      - core
    * - power
      - at most 1.5 mW
-     - 0.929 mW
+     - 1.001 mW
      - tt
      - core
    * - decisions_250 (stretch)
@@ -176,52 +176,52 @@ Every row of the specification and every row of the project's own, with its wors
      - core
    * - trim_range_up
      - at least 20 mV
-     - 26.2 mV
+     - 25.1 mV
      - ff_cold
      - core
    * - trim_range_down
      - at least 20 mV
-     - 27.0 mV
+     - 25.9 mV
      - ff_cold
      - core
    * - offset_trimmed
      - at most 1 mV
-     - 0.68 mV
-     - tt, sample 2 of 12
+     - 0.64 mV
+     - tt, sample 7 of 12
      - core
    * - offset_trimmed_held
      - at most 3 mV
-     - 1.66 mV
+     - 1.11 mV
      - tt, sample 3 of 12
      - core
    * - offset_untrimmed_sigma (stretch)
      - at most 5 mV
-     - 6.03 mV, missed
+     - 1.90 mV
      - tt, 12 samples
      - core
    * - preamp_gain
      - at least 9 dB
-     - 10.59 dB
+     - 10.21 dB
      - ss_cold
      - core
    * - preamp_bandwidth
      - at least 400 MHz
-     - 549 MHz
+     - 467 MHz
      - ss_hot
      - core
    * - preamp_peaking
      - at most 1 dB
-     - 0 dB
-     - every corner
+     - 0.0004 dB
+     - ff_hot
      - core
    * - preamp_phase_margin
      - at least 45 deg
-     - 79.0 deg
-     - ss_cold
+     - 82.6 deg
+     - ss_hot, over codes 0, 32 and 63
      - core
    * - noise (estimate)
      - at most 0.6 mV rms
-     - 0.429 mV
+     - 0.433 mV
      - ss_cold and ss_hot, 125 C
      - core, .noise
    * - startup
@@ -231,8 +231,8 @@ Every row of the specification and every row of the project's own, with its wors
      - core
    * - model_delay
      - at most 15 %
-     - 7.15 %
-     - ss_cold, +20 mV
+     - 10.6 %
+     - ss_cold, -5 mV
      - model against the core
    * - logic_bench
      - 0 failures
@@ -276,41 +276,51 @@ Every row of the specification and every row of the project's own, with its wors
      - core
    * - startup_forced_time (own)
      - at most 100 ns
-     - 25.7 ns
+     - 39.7 ns
      - ss_cold
      - core
    * - preamp_gain_mismatch (own)
      - at least 9 dB
-     - 10.23 dB
-     - ss_cold, sample 6 of 12
+     - 9.54 dB
+     - ss_cold, sample 11 of 12
      - core
    * - trim_carry_step (own)
      - at least 0 mV
      - 0.80 mV
-     - ff_cold
+     - ff_hot
      - core
    * - preamp_block_gain (own, preamp alone)
      - at least 9 dB
-     - 11.70 dB
-     - tt
+     - 10.72 dB
+     - ss_hot
      - extracted preamp
    * - latch_delay (own, latch alone)
      - at most 1.0 ns
-     - 0.789 ns
-     - ss_hot
+     - 0.837 ns
+     - ss_cold
      - extracted latch
    * - dac_step_error (own, trim_dac alone)
      - at most 0.5 LSB
-     - 0.011 LSB
-     - ss_hot
+     - 0.044 LSB
+     - ff_cold
      - extracted trim_dac
+   * - latch_offset_sigma (own, latch alone)
+     - at most 8.5 mV
+     - 5.89 mV
+     - tt, 40 samples
+     - extracted latch
+   * - preamp_saturation (own)
+     - at least 50 mV
+     - 120.6 mV
+     - ss_hot
+     - schematic, by instance name
 
-The stretch row offset_untrimmed_sigma is missed. Over 100 mismatch seeds at tt the untrimmed sigma is 5.86 mV (`make offset-statistics` on commit 061576c), and the narrowest trim range, 26.2 mV, covers 4.5 times it. At the crossing of the fs process with 1.62 V and 125 C, which CI does not run, the preamplifier bandwidth is 364 MHz (`make crossings` on commit 061576c). The listed miss of logic_bench is a noisy trim case that leaves 0.947 mV, within the 1 mV limit after trim and over the testbench's own bound of half a step plus one noise sigma.
+The power at tt, 1.001 mW, is 5.0 pJ a decision at 200 MS/s. Every crossing of the supply, temperature and process ranges that `make crossings` runs is recorded in the project's crossings document, and the untrimmed sigma over 100 seeds with it. The listed miss of logic_bench is a noisy trim case that leaves 0.947 mV, within the 1 mV limit after trim and over the testbench's own bound of half a step plus one noise sigma.
 
 Trim
 ----
 
-The trim DAC feeds the preamplifier's summing nodes with (2 × code - 63) unit currents, and the trip point moves by one step a code. A half unit is steered to the other side while trim_en is high, so the search sees the trip point half a step lower and rounds the code rather than truncating it. The specification places the DAC at the preamplifier output. At DC the summing node and the output are the same place, and the drawn DAC on the outputs failed every ±2 mV decision at codes 0 and 63 at ss_hot and ff_hot, so it feeds the summing nodes.
+The trim DAC sinks (2 × code - 63) unit currents differentially from the preamplifier outputs, and the trip point moves by one step a code. A half unit is steered to the other side while trim_en is high, so the search sees the trip point half a step lower and rounds the code rather than truncating it. The binary-weighted units sit behind cascodes and only the switches reach the outputs, and each bit has an idle copy of its switched node, so the output capacitance is the same at every code.
 
 .. image:: plots/trip_code.png
 
@@ -323,9 +333,9 @@ The trim is found on the tester:
 5. 108 cycles after start, trim_sar lowers trim_en, raises done and holds code until reset.
 6. Read code[5:0] and program it into the fuses, which then drive trim5 to trim0.
 
-Over the 12 mismatch samples of the transistor trim testbench at tt, the search found codes 24 to 42 and left 0.02 to 0.68 mV, and the code held over 1.62 to 1.98 V and -40 to 125 C left at most 1.66 mV. The step is 0.846 mV at ff_cold and 1.309 mV at ss_cold, and the trip point rises by 0.80 to 1.33 mV at the MSB carry (model bench). On the model at tt, over 1,000 untrimmed offsets drawn with a sigma of 5.86 mV, the search left a sigma of 0.345 mV and at most 0.81 mV, every sample within 1 mV (`make trim-statistics` on commit 9fa1bb7). The model trims in equal steps, so this figure leaves out the carry error and the drift of the step.
+Over the 12 mismatch samples of the transistor trim testbench at tt, the search left 0.02 to 0.64 mV, and the code held over 1.62 to 1.98 V and -40 to 125 C left at most 1.11 mV. The step is 0.811 mV at ff_cold and 1.389 mV at ss_cold, and the trip point rises by 0.80 to 1.36 mV at the MSB carry (model bench). On the model with the tt figures of the earlier core (step 1.081 mV), over 1,000 untrimmed offsets drawn with a sigma of 5.86 mV, the search left a sigma of 0.345 mV and at most 0.81 mV, every sample within 1 mV (`make trim-statistics` on commit 9fa1bb7). It was not rerun on the present core. The model trims in equal steps, so this figure leaves out the carry error and the drift of the step.
 
-trim_sar closes timing at a 4 ns clock through the kit's OpenROAD flow, so one netlist serves 200 and 250 MS/s, with q budgeted to arrive 2.0 ns after the clock edge. The search itself sits at the trip point, where the comparator resolves slowest, so it is run at 200 MHz. The extra nanosecond then lets q arrive up to about 3.1 ns after the edge, beyond the longest clock-to-q of the model (T_META_NS, 2.5 ns at ss_cold).
+trim_sar closes timing at a 4 ns clock through the kit's OpenROAD flow, so one netlist serves 200 and 250 MS/s, with q budgeted to arrive 2.0 ns after the clock edge. The search itself sits at the trip point, where the comparator resolves slowest, so it is run at 200 MHz. The extra nanosecond then lets q arrive up to about 3.1 ns after the edge, beyond the longest clock-to-q of the model (T_META_NS, 1.83 ns at ss_cold).
 
 Behavioural model
 -----------------
@@ -350,7 +360,7 @@ and q takes the sign of v_latch after
 
 with qb its complement. q and qb are unknown before the first decision, and become unknown at an edge where the supply is below 1.5 V, ibias is below 5 µA, or a trim input is unknown.
 
-The model bench measures every parameter at its corner on the extracted core: the trip points by bisection of the whole chain at codes 32, 31, 0 and 63, the transfer from operating points of the loaded preamplifier at code 32, the noise from the three .noise estimates, and t0 and τ from the clock-to-q of clock_gen, latch and sr_latch with the 20 fF loads, driven through the preamplifier's output impedance. T_META_NS is the fitted delay at the latch's own input-referred noise, below which noise decides, and at most the clock's high time. The defaults are the tt figures.
+The model bench measures every parameter at its corner on the extracted core: the trip points by bisection of the whole chain at codes 32, 31, 0 and 63, the transfer from operating points of the loaded preamplifier at code 32, the noise from the three .noise estimates, and t0 and τ from the clock-to-q of clock_gen, latch and sr_latch with the 20 fF loads, driven through the preamplifier's output impedance. T_META_NS is the fitted delay at the latch's own input-referred noise, below which noise decides, and at most the clock's high time. The defaults are the tt figures of the core before its preamplifier window, DAC and latch were changed (model bench on commit 9fa1bb7), so a user sets the parameters of the corner needed from the table below.
 
 The model bench's figures on the CI run:
 
@@ -365,47 +375,47 @@ The model bench's figures on the CI run:
      - ff_cold
      - ff_hot
    * - TRIP32_MV
-     - +0.61
-     - +0.80
-     - +0.80
-     - +0.33
-     - +0.42
+     - +1.17
+     - +1.27
+     - +1.45
+     - +0.89
+     - +1.08
    * - STEP_MV
-     - 1.081
-     - 1.309
-     - 1.299
-     - 0.846
-     - 0.882
+     - 1.051
+     - 1.389
+     - 1.325
+     - 0.811
+     - 0.840
    * - NOISE_MV
-     - 0.383
-     - 0.359
-     - 0.429
-     - 0.330
-     - 0.384
+     - 0.340
+     - 0.318
+     - 0.433
+     - 0.277
+     - 0.378
    * - PREAMP_GAIN
-     - 3.86
-     - 3.39
-     - 4.01
-     - 3.98
-     - 4.90
+     - 3.51
+     - 3.25
+     - 3.45
+     - 3.67
+     - 3.61
    * - PREAMP_LIMIT_MV
-     - 541
-     - 382
-     - 667
-     - 478
-     - 1124
+     - 508
+     - 377
+     - 577
+     - 443
+     - 699
    * - T0_NS
-     - 0.952
-     - 1.331
-     - 1.353
-     - 0.696
-     - 0.754
+     - 0.878
+     - 1.126
+     - 1.296
+     - 0.640
+     - 0.752
    * - TAU_NS
-     - 0.0516
-     - 0.1788
-     - 0.0624
-     - 0.0444
-     - 0.0289
+     - 0.0355
+     - 0.0967
+     - 0.0494
+     - 0.0247
+     - 0.0272
    * - SWING_MV
      - 300
      - 300
@@ -413,17 +423,17 @@ The model bench's figures on the CI run:
      - 300
      - 300
    * - T_META_NS
-     - 1.283
-     - 2.500
-     - 1.736
-     - 0.987
-     - 0.926
+     - 1.107
+     - 1.829
+     - 1.592
+     - 0.803
+     - 0.916
    * - Largest delay error against the chain
-     - 6.43 %
-     - 7.15 %
-     - 4.87 %
-     - 6.78 %
-     - 4.98 %
+     - 5.20 %
+     - 10.62 %
+     - 5.34 %
+     - 4.41 %
+     - 4.54 %
 
 
 A user instantiates the model in place of the macro and overrides the parameters of the corner needed:
@@ -431,9 +441,9 @@ A user instantiates the model in place of the macro and overrides the parameters
 .. code-block:: systemverilog
 
    comparator_model #(
-       .TRIP32_MV(0.80), .STEP_MV(1.309), .NOISE_MV(0.359),
-       .PREAMP_GAIN(3.39), .PREAMP_LIMIT_MV(382.0),
-       .T0_NS(1.331), .TAU_NS(0.179), .T_META_NS(2.5),
+       .TRIP32_MV(1.27), .STEP_MV(1.389), .NOISE_MV(0.318),
+       .PREAMP_GAIN(3.25), .PREAMP_LIMIT_MV(377.0),
+       .T0_NS(1.126), .TAU_NS(0.0967), .T_META_NS(1.829),
        .SEED(11)
    ) comparator (
        .vinp(vinp), .vinn(vinn), .vcm_p(vcm), .vcm_n(vcm),
@@ -455,17 +465,17 @@ Layout
      - Wiring
      - Matching
    * - preamp
-     - 1422 µm²
-     - 307 fF
-     - Input pair common-centroid (ABBA) with shorted dummies at both ends
+     - 2751 µm²
+     - 483 fF
+     - Input pair common-centroid (ABBA) with shorted dummies at both ends, Mf, loads, sinks and RS interdigitated with dummies about the pair's axis
    * - latch
-     - 157 µm²
-     - 43 fF
-     - Input pair common-centroid with shorted dummies at both ends
+     - 243 µm²
+     - 52 fF
+     - Input pair common-centroid (ABBA) with shorted dummies at both ends
    * - trim_dac
-     - 2037 µm²
-     - 494 fF
-     - Binary sources about a common centre inside a ring of dummies
+     - 3322 µm²
+     - 361 fF
+     - Binary unit sinks about a common centre inside a ring of dummies, a cascode, switch pair and idle copy for each bit below the array
 
 Each is drawn by one Magic script from the kit's device generators, passes DRC in the kit's KLayout deck and in Magic, matches its schematic in LVS, and is simulated from its capacitance-only extraction.
 
