@@ -1,7 +1,7 @@
 Crossings and offset statistics
 ===============================
 
-The five corners of the sign-off configuration pair slow devices with low supply and fast devices with high supply. The specification's ranges also allow the crossings below, which CI does not run. `make crossings` runs each block's shortest testbench once at every crossing: preamp_ac and preamp_loop for the preamplifier, decide for the chain (track_hold, latch, sr_latch and clock_gen), trim_range for trim_dac, startup_forced for the bias, and noise. It also runs preamp_margins, which reads the saturation margins of M1, M2 and Mf by instance name and so runs on the schematic. The crossings are defined in the sweeps configuration, which includes the sign-off configuration and adds them as corners.
+The five corners of the sign-off configuration pair slow devices with low supply and fast devices with high supply. The specification's ranges also allow the crossings below, which CI does not run. `make crossings` runs each block's shortest testbench once at every crossing: preamp_ac and preamp_loop for the preamplifier, decide for the chain (track_hold, latch, sr_latch and clock_gen), trim_range for trim_dac, startup_forced for the bias, and noise. It also runs preamp_margins, which reads the saturation margins of the preamplifier's devices and the DAC's cascodes and units by instance name and so runs on the schematic. The crossings are defined in the sweeps configuration, which includes the sign-off configuration and adds them as corners.
 
 ===================== ======= ====== ============ =========
 Crossing              Process Supply Temperature  Passives
@@ -21,6 +21,6 @@ The run on the drawn core met every row at every crossing but one. At fs and 125
 
 .. include:: crossings_results.rst
 
-`make offset-statistics` runs decide at tt over 100 fixed mismatch seeds and reads the untrimmed trip point at code 32 of each, from which signoff forms the standard deviation. The 5.86 mV of this run is over the 5 mV of the stretch row, and the narrowest trim range of the five corners, 26.2 mV at ff_cold, is 4.5 times it.
+`make offset-statistics` runs the trip-point bisection of the whole chain at code 32 (the trip_code testbench) at tt over 100 fixed mismatch seeds, from which signoff forms the standard deviation of the untrimmed offset.
 
 .. include:: offset_statistics_results.rst
