@@ -17,7 +17,7 @@ fs_hot, fs_cold       fs      1.62 V 125 C, -40 C typical
 
 Each row of the table below is the worst figure of one testbench row at one crossing, with its status as signoff states it. A row that fails here is either mended and kept as a row of the sign-off configuration, or listed in the pending list with its figure.
 
-The run on the drawn core met every row at every crossing but one. At fs and 125 C the preamplifier bandwidth is 364 MHz, under the 400 MHz limit. There the fast PMOS lowers the input pair's common source while the slow NMOS diode that sets the summing nodes raises them, and M1 sits about 65 mV inside triode at every code. The decisions at 200 MS/s are still correct there, with codes 0 and 63 included, and the gain is 10.5 dB. The 250 MS/s sequence, a stretch row of the typical corner, makes 2 errors at this crossing. The feedback devices Mf sit 20 mV and 28 mV inside triode at codes 0 and 63 at ff, 1.62 V, 125 C with low passives and at sf, 125 C, where every row holds. Both cases are in the pending list. A summing-node bias that follows the input pair's source, rather than an NMOS threshold, would widen the window for M1 and Mf together, and it is not built yet.
+The run on the present core (the design files of commit fb7612a; the results header names the later commit on which it was written) met every row at every crossing but one, and saturation held by at least 90.6 mV (M1 at fs, 1.62 V, 125 C), where the bandwidth is 487 MHz and the gain over 12 mismatch samples 10.44 dB. At sf, 1.62 V, -40 C the gain over 12 mismatch samples of the preamplifier and its bias falls to 8.75 dB against the 9 dB of row preamp_gain_mismatch, with a nominal gain of 9.33 dB. There the fast NMOS raises gmf and the slow PMOS lowers gm1, and RS, shortened to 7.5 µm for the extracted bandwidth, carries less of the gain. The case is in the pending list. The lowest bandwidth is 437 MHz at ff, 1.98 V, -40 C with high passives, over the 400 MHz limit and under the 460 MHz design target. The earlier core's misses at these crossings (364 MHz at fs, 1.62 V, 125 C, and Mf in triode at ff, 1.62 V, 125 C and at sf, 1.62 V, 125 C) are gone.
 
 .. include:: crossings_results.rst
 

@@ -176,7 +176,7 @@ The core with preamp, latch and trim_dac drawn and extracted was rerun one testb
      - The operating window closed when hot. At ff_hot both Mf sat 44 mV inside triode at codes 0 and 63, and at fs, 1.62 V, 125 C M1 sat 59 to 68 mV inside triode, where the bandwidth fell to 364 MHz. The summing nodes sat one NMOS diode drop above vss, which tracks neither bound, and the constant-gm tail grows by about half from 27 to 125 C.
      - M1 and its replicas in the reference are L = 0.6 µm, which lifts the common source by 0.13 to 0.15 V. The summing nodes follow a replica of the input pair's common source through a divider. Mf is an nfet_01v8 of 12 by 0.25 µm in four fingers with RS of 7.5 µm. The DAC current leaves at the outputs, with 14 load copies and 24 sink fingers a side.
      - Row preamp_saturation at the five corners in CI (preamp_margins configuration, schematic). make crossings at the nine crossings.
-     - Met. The smallest margin is given in the README, and 90.6 mV at fs, 1.62 V, 125 C (M1) on the schematic in the crossings run.
+     - Met. 120.6 mV at worst over the five corners (ss_hot), 90.6 mV at fs, 1.62 V, 125 C (M1) in the crossings run, where the bandwidth is 487 MHz and the gain over 12 mismatch samples 10.44 dB. The gain over mismatch misses at sf, 1.62 V, -40 C (8.75 dB, listed as pending).
    * - R20
      - high
      - The saturation check had left CI, so the ff_hot triode was recorded nowhere, and preamp_loop showed stability at code 32 alone while the two Mf currents differed by 33 µA at codes 0 and 63.
@@ -188,7 +188,7 @@ The core with preamp, latch and trim_dac drawn and extracted was rerun one testb
      - The extracted latch had 16.9 mV offset sigma at its input over 12 samples, about 4.4 mV at the comparator input, most of the untrimmed sigma that missed the stretch row.
      - The latch input pair is 5 by 0.3 µm (five times the area), the cross-coupled NMOS 2 by 0.25 µm, and the pair is drawn ABBA with dummies. The kickback devices stay at 4 µm because 8 µm cost 24 MHz of preamplifier bandwidth.
      - Row latch_offset_sigma (40 samples) and latch_delay at four corners with ss_cold, in the latch configuration. make offset-statistics. Row offset_trimmed_held.
-     - Met. See the README for the latch figures, the 100-seed sigma and the held offset.
+     - Met. Latch sigma 5.89 mV over 40 samples, latch_delay 0.837 ns at ss_cold, untrimmed sigma 1.90 mV over 12 samples and 2.41 mV over 100 seeds (make offset-statistics), held offset 1.11 mV over 12 samples. The held offset over more samples has not been run (pending).
    * - R22
      - medium
      - The trim DAC fed the summing nodes, while the specification places it at the preamplifier output.

@@ -63,16 +63,16 @@ The design targets for the extracted core are tighter than the limits:
 | Target | Figure | Where | Status |
 |---|---|---|---|
 | Gain at least 9.5 dB, also over the mismatch samples | 10.21 dB, 9.54 dB over 12 samples | ss_cold | met |
-| Bandwidth at least 460 MHz at every corner and crossing | 467 MHz | ss_hot | met at the corners, see `doc/crossings.rst` for the crossings |
+| Bandwidth at least 460 MHz at every corner and crossing | 467 MHz at the corners, 437 MHz at the crossings | ss_hot; ff, 1.98 V, -40 C, high passives | met at the corners, missed at one crossing |
 | Noise at most 0.55 mV | 0.433 mV | ss_cold and ss_hot at 125 C | met |
 | Power at tt at most 1.0 mW | 1.001 mW, 5.0 pJ a decision | tt | missed by 1 µW |
 | Trim range at least 22 mV | 25.1 mV | ff_cold | met |
 | Residue of every ±2 mV decision at least +1 mV, codes 0, 32 and 63 | 5.52 mV | ff_cold, code 0 | met |
-| Saturation margin at least 50 mV, five corners and every crossing | 120.6 mV at the corners | ss_hot | met at the corners, see `doc/crossings.rst` |
+| Saturation margin at least 50 mV, five corners and every crossing | 120.6 mV at the corners, 90.6 mV at the crossings | ss_hot; fs, 1.62 V, 125 C | met |
 
 The power target was set at 1.0 mW when the core drew 0.93 mW. The larger loads that let an output carrying the whole DAC current recover at ff_hot (`doc/notes/dac_end_code_recovery.rst`) and the larger tail for the extracted bandwidth (`doc/notes/extracted_bandwidth_window.rst`) brought it to 1.001 mW, 0.1 % over the target and well inside the 1.5 mW limit. The energy a decision at 200 MS/s is 5.0 pJ.
 
-The figures below come from the testbench logs of the same run unless stated. At tt the preamplifier gain is 10.9 dB, its bandwidth 513 MHz and its phase margin at least 87.6 degrees over codes 0, 32 and 63. The trim range is +32.6 mV and -33.6 mV with a step of 1.05 mV, and the trip point at code 32 is +1.15 mV. The noise estimate at tt and 125 C is 0.16 mV sampled, 0.30 mV preamplifier and 0.20 mV latch, 0.40 mV in all. The trim search left 0.02 to 0.64 mV after trim over the 12 samples. The untrimmed offset of these 12 samples has a sigma of 1.90 mV, and `make offset-statistics` gives its figure over 100 seeds in `doc/crossings.rst`. The residue (the preamplifier output at the latch instant less its output at the trip point, signed toward the right decision) is at least 6.26 mV at code 32 and 5.52 mV at codes 0 and 63. The saturation margins of M1, M2, Mf, the sinks, the loads, the tail and the DAC's cascodes and units are read on the schematic by the preamp_margins configuration, because extraction renumbers devices. The four planted faults were caught in that run. The Mf gate ports joined to the opposite outputs made 4 errors in decisions_typical, and the majority of 8 made 17 failures in logic_bench. The MSB source drawn at 16 units left trim_range_down at 12.9 mV (ff_cold), and in the model testbench it turned the step at the MSB carry to between -11.9 and -19.9 mV, so trim_carry_step failed at every corner. What is not met is listed in `signoff/pending`, which CI prints.
+The figures below come from the testbench logs of the same run unless stated. At tt the preamplifier gain is 10.9 dB, its bandwidth 513 MHz and its phase margin at least 87.6 degrees over codes 0, 32 and 63. The trim range is +32.6 mV and -33.6 mV with a step of 1.05 mV, and the trip point at code 32 is +1.15 mV. The noise estimate at tt and 125 C is 0.16 mV sampled, 0.30 mV preamplifier and 0.20 mV latch, 0.40 mV in all. The trim search left 0.02 to 0.64 mV after trim over the 12 samples. The untrimmed offset of these 12 samples has a sigma of 1.90 mV, and 2.41 mV over 100 seeds (`make offset-statistics`, `doc/crossings.rst`). `make crossings` on the same design met every row at the nine crossings except the gain over 12 mismatch samples at sf, 1.62 V, -40 C, 8.75 dB against 9 dB, which stands in the pending list. The residue (the preamplifier output at the latch instant less its output at the trip point, signed toward the right decision) is at least 6.26 mV at code 32 and 5.52 mV at codes 0 and 63. The saturation margins of M1, M2, Mf, the sinks, the loads, the tail and the DAC's cascodes and units are read on the schematic by the preamp_margins configuration, because extraction renumbers devices. The four planted faults were caught in that run. The Mf gate ports joined to the opposite outputs made 4 errors in decisions_typical, and the majority of 8 made 17 failures in logic_bench. The MSB source drawn at 16 units left trim_range_down at 12.9 mV (ff_cold), and in the model testbench it turned the step at the MSB carry to between -11.9 and -19.9 mV, so trim_carry_step failed at every corner. What is not met is listed in `signoff/pending`, which CI prints.
 
 ### Drawn blocks
 
