@@ -19,7 +19,7 @@ XMLp outp vload vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1.2 nf=1 ad=0.696 as=0.6
 XMLn outn vload vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=1.2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 mult=14 m=14 ; 14 copies of the bias diode, about 65 uA at tt, so a side that carries the whole dac current still slews up on about 27 uA
 
 * summing node sinks
-* the load less the sink less the dac's full current leaves Mf about 9 uA with M1 off and the dac on its side.
+* the load less the sink less the dac's full current leaves Mf about 14 uA with M1 off and the dac on its side.
 * at 5 uA the starved side recovered too slowly after a full-scale input at code 0 and ss_hot.
 XMSp xp vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=24 m=24 ; 24 ibias fingers, about 12 uA, so Mf keeps about 14 uA when its side carries no M1 current and the whole dac current
 XMSn xn vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=24 m=24 ; 24 ibias fingers, about 12 uA, so Mf keeps about 14 uA when its side carries no M1 current and the whole dac current
@@ -28,12 +28,12 @@ XMSn xn vsink vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.
 * the Mf gates are ports, joined to the outputs in the top cell, so that preamp_loop can break the loop there.
 * a wide Mf has a small saturation voltage and leaves most of the gain to RS, which holds over temperature.
 * the regular threshold keeps the outputs high enough for M2, which an lvt Mf of this width put in triode cold.
-XMfp xp fbp sfp vss sky130_fd_pr__nfet_01v8 W=12 L=0.25 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; L for matching
-XMfn xn fbn sfn vss sky130_fd_pr__nfet_01v8 W=12 L=0.25 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; L for matching
+XMfp xp fbp sfp vss sky130_fd_pr__nfet_01v8 W=12 L=0.25 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; short, so its gate loads the output little
+XMfn xn fbn sfn vss sky130_fd_pr__nfet_01v8 W=12 L=0.25 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; short, so its gate loads the output little
 
 * Mf degeneration
 * RS is the same poly as RB in bias, so the part gm1 x RS of the gain holds over process and temperature.
-XRSp sfp vss vss sky130_fd_pr__res_high_po W=1.41 L=7.5 ; about 1.9 k, two thirds of the gain at tt
-XRSn sfn vss vss sky130_fd_pr__res_high_po W=1.41 L=7.5 ; about 1.9 k, two thirds of the gain at tt
+XRSp sfp vss vss sky130_fd_pr__res_high_po W=1.41 L=7.5 ; about 1.9 k, most of the gain at tt
+XRSn sfn vss vss sky130_fd_pr__res_high_po W=1.41 L=7.5 ; about 1.9 k, most of the gain at tt
 
 .ends preamp
