@@ -1,7 +1,7 @@
 .subckt bias ibias vtail vload vcasc vcg vdd vss
 
 * ibias diode
-* a dac unit of trim_dac is one finger of this diode, so I_u is a fixed share of ibias while gm1 follows 1/RB.
+* a dac unit of trim_dac is one finger of this diode at 1.1 um, so I_u is a fixed share of ibias while gm1 follows 1/RB.
 * RB rises with temperature and gm1 falls about 7 % from -40 to 125 C, and the loss through M2 from the
 * outputs grows, so MNS takes a share of the reference current, which rises with temperature, out of ibias
 * ahead of the diode. the unit then falls with gm1 and the step holds within about 3 %.

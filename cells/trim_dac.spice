@@ -1,13 +1,13 @@
 .subckt trim_dac trim5 trim4 trim3 trim2 trim1 trim0 trim_en outp outn vdac vcasc vdd vss
 
-* a unit is a finger of the ibias diode in bias widened to 1.1 um, which gives the range at ff_cold 10 %
-* more current than a diode finger, and bit k is one device of 2^k fingers, so the ratios hold and the
-* kit scales the mismatch of each bit by its area. fingers drawn with nf fall in other model
-* bins and are avoided. a high bit sinks its current from outp, which raises the trip point.
+* a unit is a finger of the ibias diode in bias widened to 1.1 um, so it carries about 10 % more than a
+* diode finger, for the trim range at ff_cold. bit k is one device of 2^k fingers, so the ratios hold and
+* the kit scales the mismatch of each bit by its area. fingers drawn with nf fall in other model bins and
+* are avoided. a high bit sinks its current from outp, which raises the trip point.
 * each bit's switch pair sits on its cascode drain, so the outputs carry only the switches and that node,
-* and the array stays behind the cascode. the on switch drops 2 to 65 mV at 1.8 V and up to 0.24 V at
-* 1.62 V with slow nmos, where it runs saturated and holds the cascode drain near 0.7 V. that still leaves
-* every cascode 0.2 V above saturation.
+* and the array stays behind the cascode. the on switch runs in triode at 1.8 V and saturated at 1.62 V
+* with slow nmos, where it holds the cascode drain near 0.7 V. preamp_margins reads every cascode and unit
+* at codes 0, 32 and 63.
 
 * each bit also has an idle copy of its cascode drain and switch pair, switched the other way, so both
 * outputs carry the same switch capacitance at every code. without them the latch kickback on the
