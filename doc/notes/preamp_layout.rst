@@ -83,6 +83,6 @@ preamp_loop phase margin             79.3 to 80.9°         80.4 to 82.3°
 noise, tt and ss_hot at 125 C        0.411, 0.429 mV       0.409, 0.426 mV
 ==================================== ===================== =====================
 
-The schematic still gives each Mf as one 6 µm finger, while the layout has two 3 µm fingers a side. Drawn with one 6 µm finger a side (feedback_fingers 1, A beside B, with no gate buses), the same layout gave 711.1 to 712.3 MHz at tt and the same gain as the old layout. The split therefore costs about 11 MHz, partly through the models' narrower fingers and partly through about 0.7 fF of gate bus on each output, and it raises the gain by 0.06 dB. It also moved the latch common mode in the noise bench at tt from 1.033 to 1.046 V, which the wiring cannot do. The rest of the loss is the longer wiring of the interdigitated rows. The bandwidth row needs 400 MHz at ss_hot.
+In that redraw the schematic gave each Mf as one 6 µm finger, while the layout had two 3 µm fingers a side. The present schematic and layout both give Mf as four 3 µm fingers a side. Drawn with one 6 µm finger a side (feedback_fingers 1, A beside B, with no gate buses), the same layout gave 711.1 to 712.3 MHz at tt and the same gain as the old layout. The split therefore costs about 11 MHz, partly through the models' narrower fingers and partly through about 0.7 fF of gate bus on each output, and it raises the gain by 0.06 dB. It also moved the latch common mode in the noise bench at tt from 1.033 to 1.046 V, which the wiring cannot do. The rest of the loss is the longer wiring of the interdigitated rows. The bandwidth row needs 400 MHz at ss_hot.
 
 Two DRC failures came with the sizes of the opened window. With 28 sink fingers a side in seven rows, the upper rows lay more than 15 µm from any substrate tap (LU.2 in Magic), so a tap line now runs above the sink stack, joined to the ring at both ends. With Mf at L = 0.25 µm, the generator's gate contact at the unrouted end of each finger, dummies included, fell under the least metal1 area (m1.6), so each gets a pad that grows away from the channel. A first pad that grew toward the channel came within 0.14 µm of the drain contacts (m1.2).
