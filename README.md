@@ -140,7 +140,7 @@ Runs outside CI, with where their results go:
 
 ## Run time
 
-A cycle of the whole chain with the extracted core costs about 2.0 s of one core at tt (trim_range: 94 cycles in 186 s, measured with seven other simulations running), against 0.57 s on the first cut's schematics. The trim testbench takes about 230 cycles a mismatch sample. The model testbench takes 186 to 221 s a corner, its ngspice runs one after another, measured with three other corners running. The logic bench takes about 2 s, and the flow bench about 2 min on 2 cores (110 s of flow). The whole of `.ci/run` on commit 9cf27f2 took 24 min 58 s on 8 cores, of which the comparator's rows took 928 s and its four planted faults 543 s. On commit fb7612a it took 35 min 49 s, with `make crossings` and `make offset-statistics` running beside it at low priority on the same 8 cores, of which the comparator's rows took 1330 s and its faults 789 s. The latch's 40-sample offset row and the preamp_margins configuration add about a minute of one core to the earlier run.
+A cycle of the whole chain with the extracted core costs about 2.0 s of one core at tt (trim_range: 94 cycles in 186 s, measured with seven other simulations running), against 0.57 s on the first cut's schematics. The trim testbench takes about 230 cycles a mismatch sample. The model testbench takes 186 to 221 s a corner, its ngspice runs one after another, measured with three other corners running. The logic bench takes about 2 s, and the flow bench about 2 min on 2 cores (110 s of flow). The whole of `.ci/run` on commit 9cf27f2 took 24 min 58 s on 8 cores, of which the comparator's rows took 928 s and its four planted faults 543 s. On commit fb7612a it took 35 min 49 s, with `make crossings` and `make offset-statistics` running beside it at low priority on the same 8 cores, of which the comparator's rows took 1330 s and its faults 789 s. A second run in a clean clone of 89eeb3c with nothing else running took 34 min 34 s, over the 30 minutes that CI aims at, with the comparator's rows at 1355 s and its faults at 690 s, and gave the same table. The larger extracted core costs more a cycle than the earlier one, and the 12 trim samples (about 420 s each) are the longest part. The excess is in the pending list.
 
 ## Documents
 
