@@ -103,7 +103,7 @@ Operating conditions
      - 10 µA into ibias
      -
 
-The decision is valid once the supply has been at its final value for 50 ns. The bias reference starts by itself from a zero-current state with the clock stopped.
+The decision is valid 50 ns after a 100 ns supply ramp from 0 V during which the 10 µA already flows into ibias, the case that the startup testbench runs. It is not valid 50 ns after a faster ramp, or when ibias rises with the supply, because the bias current must first charge the gates on ibias before the reference's start-up device can turn the reference on. Decisions 50 ns after a 10 ns ramp fail (scratch runs of the extracted chain at the five corners, not in CI). The bias reference starts by itself from a zero-current state with the clock stopped.
 
 Timing
 ------

@@ -207,3 +207,9 @@ The core with preamp, latch and trim_dac drawn and extracted was rerun one testb
      - Mf, the loads, the sinks and RS are drawn interdigitated with dummies about the input pair's axis. The switch comment gives the measured drop.
      - LVS of the preamp and trim_dac configurations, make offset-statistics.
      - Met.
+   * - D1
+     - low
+     - The datasheet's start-up sentence held only for a 100 ns ramp with ibias flowing; 10 ns ramps fail. The model comment called an earlier core's defaults present tt figures.
+     - Both texts now state what holds.
+     - Row startup.
+     - Corrected.
