@@ -1,10 +1,8 @@
 `timescale 1ns / 1ps
 
 module comparator_model #(
-    // defaults are the tt figures of the core before its preamplifier window,
-    // DAC and latch were changed (model bench on commit 9fa1bb7), not those of
-    // the present core: set the corner's parameters from the datasheet's table
-    // in its Behavioural model section
+    // defaults are the tt figures of an earlier core, so set the corner's
+    // parameters from the datasheet's table (Behavioural model section)
 
     // trim, signed as measured at code 32
     parameter real TRIP32_MV = 0.61,

@@ -8,4 +8,4 @@ In the startup testbench (supply from 0 V to its corner value in 100 ns, clock r
 
 MSU is now five DAC units and MST is W = 1 µm, so the kick lasts until the reference is near its current, and the tail diode is four copies of the reference (about 10 µA at tt). With these changes the forced zero-current start took 10.5 to 20.7 ns over the five corners (startup_forced_time). After the later cascoded reference it takes 13.6 to 34.4 ns.
 
-Even so, the reference cannot be running before the supply is nearly up at ss_cold, so the startup testbench counts the 20 decisions from 50 ns after the supply reaches its final value. The datasheet gives this as the start-up time for that ramp, with the 10 µA flowing into ibias from the start, and says that faster ramps fail.
+Even so, the reference cannot be running before the supply is nearly up at ss_cold, so the startup testbench counts the 20 decisions from 50 ns after the supply reaches its final value. The datasheet gives this as the start-up time for that ramp alone.
